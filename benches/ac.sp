@@ -1,0 +1,61 @@
+Neefil AC response at every coarse code, fine 0 and 15
+
+.include netlist/ota.spice
+.include netlist/neefil.spice
+.include benches/fixture.spice
+
+* differential test signal of 1 V
+vinp srcp srccm dc 0 ac 0.5
+vinn srcn srccm dc 0 ac 0.5 180
+
+.option method=gear reltol=1e-4
+.save v(outp) v(outn) v(vdd)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* enable patterns of coarse codes 0 to 10
+compose en0v values 1 0 1 0 1 0 1 0 1 0 1
+compose en1v values 1 0 1 0 1 0 1 0 1 1 0
+compose en2v values 1 0 1 0 1 0 1 1 0 0 0
+compose en3v values 1 0 1 0 1 1 0 0 0 0 0
+compose en4v values 1 0 1 1 0 0 0 0 0 0 0
+compose en5v values 1 1 0 0 0 0 0 0 0 0 0
+
+op
+let supply = v(vdd)
+
+foreach fine 0 15
+  let high = supply * ($fine gt 0)
+  alter vfine0 dc = high
+  alter vfine1 dc = high
+  alter vfine2 dc = high
+  alter vfine3 dc = high
+  foreach code 0 1 2 3 4 5 6 7 8 9 10
+    * set the coarse code
+    let level = supply * en0v[$code]
+    alter ven0 dc = level
+    let level = supply * en1v[$code]
+    alter ven1 dc = level
+    let level = supply * en2v[$code]
+    alter ven2 dc = level
+    let level = supply * en3v[$code]
+    alter ven3 dc = level
+    let level = supply * en4v[$code]
+    alter ven4 dc = level
+    let level = supply * en5v[$code]
+    alter ven5 dc = level
+
+    * sweep 50 points a decade for the cutoff interpolation
+    ac dec 50 3k 200meg
+    let transfer = v(outp) - v(outn)
+    wrdata ac_c{$code}_f{$fine}.dat transfer
+    destroy
+  end
+end
+echo "ac sweeps done"
+.endc
+
+.end

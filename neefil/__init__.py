@@ -1,0 +1,1 @@
+"""Neefil measurement package"""

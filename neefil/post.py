@@ -1,0 +1,286 @@
+"""Bench figures from ngspice data"""
+
+import argparse
+import math
+import os
+import re
+import sys
+from contextlib import contextmanager
+from pathlib import Path
+
+import numpy as np
+
+from neefil import measure
+from neefil.measure import MeasureError
+
+COARSE_CODES = range(11)
+FINE_EDGES = (0, 15)
+STEP_RATIO = 1.618
+NOISE_LOW_HZ = 1e3
+SETTLE_TOLERANCE_V = 0.020
+FIGURE_NAME = re.compile(r"[A-Za-z0-9_]+")
+
+# wrdata prints every value as %e, so a cut or damaged token fails this
+WRDATA_NUMBER = re.compile(r"[-+]?[0-9]+\.[0-9]+[eE][-+][0-9]{2,}")
+
+# 100 mVpp differential sine
+SIGNAL_RMS_V = 0.100 / (2.0 * math.sqrt(2.0))
+
+
+# Readers
+
+def _is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+def read_wrdata(path, scale, columns=None, minimum=2):
+    """Vector names and table of a file from ngspice wrdata with wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: file not found")
+    lines = [(number, line.split())
+             for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1)
+             if line.strip()]
+    if not lines:
+        raise MeasureError(f"{path}: empty file")
+
+    # Check the header of vector names
+    names = lines[0][1]
+    if _is_number(names[0]):
+        raise MeasureError(f"{path}: no header line of vector names (set wr_vecnames)")
+    if names[0] != scale:
+        raise MeasureError(f"{path}: first column is '{names[0]}', '{scale}' expected")
+    width = len(names)
+    if columns is not None and width != columns:
+        raise MeasureError(f"{path}: {width} columns, {columns} expected")
+    if width < minimum:
+        raise MeasureError(f"{path}: {width} columns, at least {minimum} expected")
+
+    # Read the rows
+    rows = []
+    for number, tokens in lines[1:]:
+        if len(tokens) != width:
+            raise MeasureError(
+                f"{path}:{number}: {len(tokens)} values where the header names {width}")
+        try:
+            row = [float(token) for token in tokens]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: unreadable number in '{' '.join(tokens)}'") from None
+        if not all(math.isfinite(value) for value in row):
+            raise MeasureError(f"{path}:{number}: non-finite value")
+        if not all(WRDATA_NUMBER.fullmatch(token) for token in tokens):
+            raise MeasureError(f"{path}:{number}: cut or damaged number in '{' '.join(tokens)}'")
+        rows.append(row)
+    if not rows:
+        raise MeasureError(f"{path}: header but no data")
+    return names, np.array(rows)
+
+
+def read_settings(path, keys):
+    """Numbers from lines of the form 'key = value'."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: file not found")
+    values = {}
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        if not line.strip():
+            continue
+        key, equals, text = line.partition("=")
+        key = key.strip()
+        try:
+            value = float(text)
+        except ValueError:
+            value = None
+        if not equals or not key or value is None or not math.isfinite(value):
+            raise MeasureError(f"{path}:{number}: expected 'name = number', found '{line.strip()}'")
+        if key in values:
+            raise MeasureError(f"{path}:{number}: '{key}' given twice")
+        values[key] = value
+    if not values:
+        raise MeasureError(f"{path}: empty file")
+    missing = [key for key in keys if key not in values]
+    if missing:
+        raise MeasureError(f"{path}: no value for {', '.join(missing)}")
+    return values
+
+
+@contextmanager
+def _about(path):
+    try:
+        yield
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from None
+
+
+def _ac_response(path):
+    names, table = read_wrdata(path, "frequency", columns=3)
+    if names[1] != names[2]:
+        raise MeasureError(
+            f"{path}: columns '{names[1]}' and '{names[2]}' are not the real and "
+            f"imaginary parts of one vector")
+    return table[:, 0], table[:, 1] + 1j * table[:, 2]
+
+
+# Benches
+
+def bench_ac(folder):
+    cutoffs, gains, peaks = {}, {}, []
+    for coarse in COARSE_CODES:
+        for fine in FINE_EDGES:
+            path = folder / f"ac_c{coarse}_f{fine}.dat"
+            freq, response = _ac_response(path)
+            with _about(path):
+                frequency = measure.cutoff(freq, response)
+                gains[coarse, fine] = measure.gain_at(freq, response, frequency / 10.0)
+                peaks.append(measure.peaking(freq, response, frequency))
+            cutoffs[coarse, fine] = frequency
+
+    # Judge the bands from their edges at fine 0 and fine 15
+    low = [cutoffs[coarse, FINE_EDGES[0]] for coarse in COARSE_CODES]
+    high = [cutoffs[coarse, FINE_EDGES[-1]] for coarse in COARSE_CODES]
+    overlap, _ = measure.band_overlap_pct(low, high)
+    low_step, _ = measure.step_error_pct(low, STEP_RATIO)
+    high_step, _ = measure.step_error_pct(high, STEP_RATIO)
+
+    # Keep the sign of the gain furthest from 0 dB
+    top, bottom = COARSE_CODES[-1], COARSE_CODES[0]
+    figures = [
+        ("fc_low_khz", cutoffs[bottom, FINE_EDGES[0]] / 1e3),
+        ("fc_high_mhz", cutoffs[top, FINE_EDGES[-1]] / 1e6),
+        ("overlap_min_pct", overlap),
+        ("gain_top_db", max((gains[top, fine] for fine in FINE_EDGES), key=abs)),
+        ("gain_bottom_db", max((gains[bottom, fine] for fine in FINE_EDGES), key=abs)),
+        ("peak_db", max(peaks)),
+        ("step_err_f0_pct", low_step),
+        ("step_err_f15_pct", high_step),
+    ]
+    figures += [(f"fc_c{coarse}_f{fine}_hz", cutoffs[coarse, fine])
+                for coarse in COARSE_CODES for fine in FINE_EDGES]
+    return figures, []
+
+
+def bench_steps(folder):
+    cutoffs = []
+    for coarse in COARSE_CODES:
+        path = folder / f"steps_c{coarse}.dat"
+        freq, response = _ac_response(path)
+        with _about(path):
+            cutoffs.append(measure.cutoff(freq, response))
+    error, worst = measure.step_error_pct(cutoffs, STEP_RATIO)
+    figures = [("step_err_pct", error), ("step_worst", worst)]
+    figures += [(f"fc_c{coarse}_hz", cutoffs[coarse]) for coarse in COARSE_CODES]
+    return figures, []
+
+
+def bench_hd3(folder):
+    settings = read_settings(folder / "hd3.txt", ("f0", "periods"))
+    path = folder / "hd3.dat"
+    _, table = read_wrdata(path, "time", columns=2)
+    with _about(path):
+        result = measure.harmonics(table[:, 0], table[:, 1], settings["f0"], settings["periods"])
+    figures = [
+        ("hd3_dbc", result.hd3_dbc),
+        ("hd2_dbc", result.hd2_dbc),
+        ("vout_pp_mv", 2.0 * result.amplitude * 1e3),
+    ]
+    return figures, []
+
+
+def bench_main(folder):
+    settings = read_settings(folder / "main.txt", ("f0", "periods", "order"))
+    path = folder / "main.dat"
+    _, table = read_wrdata(path, "time", columns=2)
+    with _about(path):
+        rejection = measure.tone_ratio_db(
+            table[:, 0], table[:, 1], settings["f0"], settings["periods"], settings["order"])
+    return [("rejection_db", rejection)], []
+
+
+def bench_noise(folder):
+    settings = read_settings(folder / "noise.txt", ("fc",))
+    path = folder / "noise.dat"
+    _, table = read_wrdata(path, "frequency", columns=2)
+    with _about(path):
+        noise = measure.integrated_noise(table[:, 0], table[:, 1], NOISE_LOW_HZ, 2.0 * settings["fc"])
+        ratio = measure.dynamic_range_db(SIGNAL_RMS_V, noise)
+    return [("vn_uv", noise * 1e6), ("dr_db", ratio)], []
+
+
+def bench_startup(folder):
+    paths = sorted(folder.glob("startup_*.dat"))
+    if not paths:
+        raise MeasureError(f"{folder}: no startup_*.dat files")
+
+    # Measure every file, so one that never settles still shows the others
+    figures, problems, times = [], [], []
+    for path in paths:
+        name = path.stem[len("startup_"):]
+        try:
+            if not FIGURE_NAME.fullmatch(name):
+                raise MeasureError(f"{path}: '{name}' cannot form a figure name")
+            _, table = read_wrdata(path, "time", minimum=3)
+            with _about(path):
+                settled = measure.settle_time(
+                    table[:, 0], table[:, 1], list(table[:, 2:].T), SETTLE_TOLERANCE_V)
+        except MeasureError as error:
+            problems.append(str(error))
+            continue
+        times.append(settled)
+        figures.append((f"settle_{name}_us", settled * 1e6))
+    if not problems:
+        figures.insert(0, ("settle_us", max(times) * 1e6))
+    return figures, problems
+
+
+BENCHES = {
+    "ac": bench_ac,
+    "steps": bench_steps,
+    "hd3": bench_hd3,
+    "main": bench_main,
+    "noise": bench_noise,
+    "startup": bench_startup,
+}
+
+
+# Command line
+
+def _format(value):
+    if isinstance(value, (int, np.integer)):
+        return str(int(value))
+    return f"{value:.7g}"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m neefil.post",
+        description="Print a bench's figures from the ngspice files its deck wrote.")
+    parser.add_argument("bench", choices=list(BENCHES))
+    parser.add_argument("--dir", type=Path, default=None,
+                        help="folder of the data files (default: $SIGNOFF_DIR, else the current folder)")
+    arguments = parser.parse_args(argv)
+    folder = arguments.dir or Path(os.environ.get("SIGNOFF_DIR") or ".")
+    prefix = f"neefil.post {arguments.bench}"
+
+    if not folder.is_dir():
+        print(f"{prefix}: {folder}: no such folder", file=sys.stderr)
+        return 1
+    try:
+        figures, problems = BENCHES[arguments.bench](folder)
+    except MeasureError as error:
+        print(f"{prefix}: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures:
+        print(f"{name} = {_format(value)}")
+    sys.stdout.flush()
+    for problem in problems:
+        print(f"{prefix}: {problem}", file=sys.stderr)
+    return 1 if problems else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
