@@ -25,27 +25,28 @@ compose en4v values 1 0 1 1 0 0 0 0 0 0 0
 compose en5v values 1 1 0 0 0 0 0 0 0 0 0
 
 op
-let supply = v(vdd)
+let level = v(vdd)
+set supply = $&level
 
 foreach fine 0 15
-  let high = supply * ($fine gt 0)
+  let high = $supply * ($fine gt 0)
   alter vfine0 dc = high
   alter vfine1 dc = high
   alter vfine2 dc = high
   alter vfine3 dc = high
   foreach code 0 1 2 3 4 5 6 7 8 9 10
     * set the coarse code
-    let level = supply * en0v[$code]
+    let level = $supply * en0v[$code]
     alter ven0 dc = level
-    let level = supply * en1v[$code]
+    let level = $supply * en1v[$code]
     alter ven1 dc = level
-    let level = supply * en2v[$code]
+    let level = $supply * en2v[$code]
     alter ven2 dc = level
-    let level = supply * en3v[$code]
+    let level = $supply * en3v[$code]
     alter ven3 dc = level
-    let level = supply * en4v[$code]
+    let level = $supply * en4v[$code]
     alter ven4 dc = level
-    let level = supply * en5v[$code]
+    let level = $supply * en5v[$code]
     alter ven5 dc = level
 
     * sweep 50 points a decade for the cutoff interpolation

@@ -22,19 +22,20 @@ set wr_vecnames
 
 * set the fine code bits
 op
-let supply = v(vdd)
+let level = v(vdd)
+set supply = $&level
 let code = v(finecode)
 let bit = code - 2 * floor(code / 2)
-let level = supply * bit
+let level = $supply * bit
 alter vfine0 dc = level
 let bit = floor(code / 2) - 2 * floor(code / 4)
-let level = supply * bit
+let level = $supply * bit
 alter vfine1 dc = level
 let bit = floor(code / 4) - 2 * floor(code / 8)
-let level = supply * bit
+let level = $supply * bit
 alter vfine2 dc = level
 let bit = floor(code / 8) - 2 * floor(code / 16)
-let level = supply * bit
+let level = $supply * bit
 alter vfine3 dc = level
 
 * find the cutoff and the gain at fc/4

@@ -20,8 +20,9 @@ set wr_vecnames
 
 * fine 8
 op
-let supply = v(vdd)
-alter vfine3 dc = supply
+let level = v(vdd)
+set supply = $&level
+alter vfine3 dc = $supply
 
 * cutoff from an AC sweep
 ac dec 50 100k 200meg

@@ -17,11 +17,12 @@ set wr_vecnames
 
 * fine 15
 op
-let supply = v(vdd)
-alter vfine0 dc = supply
-alter vfine1 dc = supply
-alter vfine2 dc = supply
-alter vfine3 dc = supply
+let level = v(vdd)
+set supply = $&level
+alter vfine0 dc = $supply
+alter vfine1 dc = $supply
+alter vfine2 dc = $supply
+alter vfine3 dc = $supply
 
 * cutoff for the band edge
 ac dec 50 100k 200meg

@@ -25,44 +25,45 @@ compose en4v values 1 0 1 1 0 0 0 0 0 0 0
 compose en5v values 1 1 0 0 0 0 0 0 0 0 0
 
 op
-let supply = v(vdd)
+let level = v(vdd)
+set supply = $&level
 
 * check the trim range at code 0, fine 0
-alter ven0 dc = supply
-alter ven1 dc = supply
-alter ven2 dc = supply
-alter ven3 dc = supply
-alter ven4 dc = supply
-alter ven5 dc = supply
+alter ven0 dc = $supply
+alter ven1 dc = $supply
+alter ven2 dc = $supply
+alter ven3 dc = $supply
+alter ven4 dc = $supply
+alter ven5 dc = $supply
 op
 let margins = vector(4)
-let margins[0] = min(v(xdut.vc1), supply - v(xdut.vc1))
-let margins[1] = min(v(xdut.vc1b), supply - v(xdut.vc1b))
-let margins[2] = min(v(xdut.vc2), supply - v(xdut.vc2))
-let margins[3] = min(v(xdut.vc2b), supply - v(xdut.vc2b))
+let margins[0] = min(v(xdut.vc1), $supply - v(xdut.vc1))
+let margins[1] = min(v(xdut.vc1b), $supply - v(xdut.vc1b))
+let margins[2] = min(v(xdut.vc2), $supply - v(xdut.vc2))
+let margins[3] = min(v(xdut.vc2b), $supply - v(xdut.vc2b))
 let vctl_margin_mv = 1000 * vecmin(margins)
-let cm1_error_mv = 1000 * ((v(xdut.v1p) + v(xdut.v1n))/2 - v(vcm))
-let cm2_error_mv = 1000 * ((v(outp) + v(outn))/2 - v(vcm))
+let cm1_error_mv = 1000 * abs((v(xdut.v1p) + v(xdut.v1n))/2 - v(vcm))
+let cm2_error_mv = 1000 * abs((v(outp) + v(outn))/2 - v(vcm))
 echo "vctl_margin_mv = $&vctl_margin_mv"
 echo "cm1_error_c0_mv = $&cm1_error_mv"
 echo "cm2_error_c0_mv = $&cm2_error_mv"
 destroy
 
 * fine 8
-alter vfine3 dc = supply
+alter vfine3 dc = $supply
 foreach code 0 1 2 3 4 5 6 7 8 9 10
   * set the coarse code
-  let level = supply * en0v[$code]
+  let level = $supply * en0v[$code]
   alter ven0 dc = level
-  let level = supply * en1v[$code]
+  let level = $supply * en1v[$code]
   alter ven1 dc = level
-  let level = supply * en2v[$code]
+  let level = $supply * en2v[$code]
   alter ven2 dc = level
-  let level = supply * en3v[$code]
+  let level = $supply * en3v[$code]
   alter ven3 dc = level
-  let level = supply * en4v[$code]
+  let level = $supply * en4v[$code]
   alter ven4 dc = level
-  let level = supply * en5v[$code]
+  let level = $supply * en5v[$code]
   alter ven5 dc = level
 
   ac dec 50 3k 200meg

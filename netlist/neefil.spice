@@ -21,12 +21,12 @@ xcm2 vdd vss vbp vcm outp outn vc2 vc2b cmfb
 * C1 of 2.5 pF and C2 of 5 pF differential, each plate behind rppd
 * The series resistors put a zero near the code-10 mirror pole (R C near 2.4 ns).
 xc1p c1p vss cap_cmim w=57u l=57u m=1
-xr1p v1p c1p vss rppd w=2u l=3.4u m=1 b=0
+xr1p v1p c1p vss rppd w=2u l=4.5u m=1 b=0
 xc1n c1n vss cap_cmim w=57u l=57u m=1
-xr1n v1n c1n vss rppd w=2u l=3.4u m=1 b=0
+xr1n v1n c1n vss rppd w=2u l=4.5u m=1 b=0
 xc2p c2p vss cap_cmim w=81u l=81u m=1
-xr2p outp c2p vss rppd w=2u l=1.6u m=1 b=0
+xr2p outp c2p vss rppd w=2u l=2.1u m=1 b=0
 xc2n c2n vss cap_cmim w=81u l=81u m=1
-xr2n outn c2n vss rppd w=2u l=1.6u m=1 b=0
+xr2n outn c2n vss rppd w=2u l=2.1u m=1 b=0
 
 .ends neefil

@@ -1,0 +1,43 @@
+# Neefil build, tests and sign-off
+
+PDK_ROOT ?= /opt/pdk
+BUILD := build
+NETLIST := $(BUILD)/netlist
+CELLS := ota_core mirror_array cmfb fine_dac bias
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+BENCH ?= ac
+CORNER ?= tt
+
+.PHONY: all netlist test sim signoff clean
+
+all: netlist
+
+# Regenerate the mirror array schematic from its script
+cells/mirror_array.sch cells/mirror_array.sym: cells/mirror_array.py cells/xschem_text.py
+	cd cells && $(PYTHON) mirror_array.py
+
+# Netlist each leaf cell with xschem
+netlist: $(CELLS:%=$(NETLIST)/%.spice)
+
+$(NETLIST)/%.spice: cells/%.sch cells/%.sym
+	@mkdir -p $(NETLIST) $(BUILD)/xschem_home/.xschem
+	cd cells && HOME=$(CURDIR)/$(BUILD)/xschem_home PDK_ROOT=$(PDK_ROOT) PDK=ihp-sg13g2 \
+	  xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o $(CURDIR)/$(NETLIST) $*.sch
+	@grep -q '^\*\*\.subckt $* ' $@ || { echo "netlist of $* has no subcircuit line"; exit 1; }
+	@echo "netlisted $*"
+
+# Run the measurement tests
+test:
+	$(PYTHON) -m pytest -v tests
+
+# Run one bench at one corner while designing
+sim: netlist
+	signoff sim signoff/neefil.toml $(BENCH) --corner $(CORNER)
+
+# Run the whole sign-off
+signoff: netlist
+	signoff run signoff/neefil.toml
+
+clean:
+	rm -rf $(BUILD)

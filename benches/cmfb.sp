@@ -1,0 +1,148 @@
+Neefil common-mode loops at v1 and v2, loop gain in the whole filter
+
+.include netlist/ota.spice
+
+* filter as in the top level, with each cmfb sense broken at its gates
+xdac vdd 0 iref fine0 fine1 fine2 fine3 vtail vbn fine_dac
+xbias vdd 0 vbn vtail vcm vbp vcas bias
+xgm1 vdd 0 vcas vtail inp inn v1p v1n vc1 vc1b en0 en1 en2 en3 en4 en5 ota
+xgm3 vdd 0 vcas vtail v1p v1n v1p v1n vc1 vc1b en0 en1 en2 en3 en4 en5 ota
+xgm4 vdd 0 vcas vtail outp outn v1p v1n vc1 vc1b en0 en1 en2 en3 en4 en5 ota
+xgm2 vdd 0 vcas vtail v1n v1p outp outn vc2 vc2b en0 en1 en2 en3 en4 en5 ota
+xcm1 vdd 0 vbp vcm s1p s1n vc1 vc1b cmfb
+xcm2 vdd 0 vbp vcm s2p s2n vc2 vc2b cmfb
+xc1p c1p 0 cap_cmim w=57u l=57u m=1
+xr1p v1p c1p 0 rppd w=2u l=4.5u m=1 b=0
+xc1n c1n 0 cap_cmim w=57u l=57u m=1
+xr1n v1n c1n 0 rppd w=2u l=4.5u m=1 b=0
+xc2p c2p 0 cap_cmim w=81u l=81u m=1
+xr2p outp c2p 0 rppd w=2u l=2.1u m=1 b=0
+xc2n c2n 0 cap_cmim w=81u l=81u m=1
+xr2n outn c2n 0 rppd w=2u l=2.1u m=1 b=0
+
+* loop breaks, closed at DC, each shorted while the other loop is measured
+l1p v1p s1p 1g
+l1n v1n s1n 1g
+r1p v1p s1p 1e12
+r1n v1n s1n 1e12
+l2p outp s2p 1g
+l2n outn s2n 1g
+r2p outp s2p 1e12
+r2n outn s2n 1e12
+vtest1 t1 0 dc 0 ac 1
+vtest2 t2 0 dc 0 ac 0
+ct1p t1 s1p 1
+ct1n t1 s1n 1
+ct2p t2 s2p 1
+ct2n t2 s2n 1
+
+* supply, reference, codes, next stage and upstream stage
+vdd vdd 0 {vdd}
+iref vdd iref 10u
+ven0 en0d 0 {vdd}
+ven1 en1d 0 0
+ven2 en2d 0 0
+ven3 en3d 0 0
+ven4 en4d 0 0
+ven5 en5d 0 0
+vfine0 fine0d 0 {vdd}
+vfine1 fine1d 0 {vdd}
+vfine2 fine2d 0 {vdd}
+vfine3 fine3d 0 {vdd}
+ren0 en0d en0 1k
+ren1 en1d en1 1k
+ren2 en2d en2 1k
+ren3 en3d en3 1k
+ren4 en4d en4 1k
+ren5 en5d en5 1k
+rfine0 fine0d fine0 1k
+rfine1 fine1d fine1 1k
+rfine2 fine2d fine2 1k
+rfine3 fine3d fine3 1k
+cloadp outp 0 0.5p
+cloadn outn 0 0.5p
+ecm srccm 0 vcm 0 1
+rinp srccm inp 1k
+rinn srccm inn 1k
+
+.option method=gear reltol=1e-4
+
+.control
+set num_threads=1
+op
+let level = v(vdd)
+set supply = $&level
+set worst = 180
+
+* code 10 fine 15, then code 0 fine 0
+foreach corner 10 0
+  if $corner eq 0
+    alter ven1 dc = $supply
+    alter ven2 dc = $supply
+    alter ven3 dc = $supply
+    alter ven4 dc = $supply
+    alter ven5 dc = $supply
+    alter vfine0 dc = 0
+    alter vfine1 dc = 0
+    alter vfine2 dc = 0
+    alter vfine3 dc = 0
+  end
+
+  * trim margin and common-mode error
+  op
+  let margins = vector(4)
+  let margins[0] = min(v(vc1), $supply - v(vc1))
+  let margins[1] = min(v(vc1b), $supply - v(vc1b))
+  let margins[2] = min(v(vc2), $supply - v(vc2))
+  let margins[3] = min(v(vc2b), $supply - v(vc2b))
+  let vctl_margin_mv = 1000 * vecmin(margins)
+  let cm1_mv = 1000 * ((v(v1p) + v(v1n)) / 2 - v(vcm))
+  let cm2_mv = 1000 * ((v(outp) + v(outn)) / 2 - v(vcm))
+  echo "vctl_margin_c{$corner}_mv = $&vctl_margin_mv"
+  echo "cm1_error_c{$corner}_mv = $&cm1_mv"
+  echo "cm2_error_c{$corner}_mv = $&cm2_mv"
+
+  * loop at v1, v2 loop closed
+  alter r1p resistance = 1e12
+  alter r1n resistance = 1e12
+  alter r2p resistance = 1e-3
+  alter r2n resistance = 1e-3
+  alter vtest1 acmag = 1
+  alter vtest2 acmag = 0
+  ac dec 20 10 1g
+  let loop = -(v(v1p) + v(v1n)) / 2
+  meas ac ugf when vdb(loop)=0 fall=1
+  meas ac phase find vp(loop) at=ugf
+  let pm = 180 + phase * 180 / 3.14159265
+  let pm = pm - 360 * floor(pm / 360)
+  echo "ugf_v1_c{$corner}_hz = $&ugf"
+  echo "pm_v1_c{$corner}_deg = $&pm"
+  if pm lt $worst
+    set worst = $&pm
+  end
+  destroy
+
+  * loop at v2, v1 loop closed
+  alter r1p resistance = 1e-3
+  alter r1n resistance = 1e-3
+  alter r2p resistance = 1e12
+  alter r2n resistance = 1e12
+  alter vtest1 acmag = 0
+  alter vtest2 acmag = 1
+  ac dec 20 10 1g
+  let loop = -(v(outp) + v(outn)) / 2
+  meas ac ugf when vdb(loop)=0 fall=1
+  meas ac phase find vp(loop) at=ugf
+  let pm = 180 + phase * 180 / 3.14159265
+  let pm = pm - 360 * floor(pm / 360)
+  echo "ugf_v2_c{$corner}_hz = $&ugf"
+  echo "pm_v2_c{$corner}_deg = $&pm"
+  if pm lt $worst
+    set worst = $&pm
+  end
+  destroy
+end
+echo "pm_deg = $worst"
+.endc
+
+.end

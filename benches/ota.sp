@@ -1,0 +1,122 @@
+Neefil OTA with its common-mode loop and filter load, code 10 and 8
+
+* one OTA on the v1 load, with probes on the pair drains
+xdac vdd 0 iref fine0 fine1 fine2 fine3 vtail vbn fine_dac
+xbias vdd 0 vbn vtail vcm vbp vcas bias
+xcore vdd 0 vtail inp inn d1p d2p pm1 pm2 outp outn t1 t2 vctl vctlb ota_core
+vd1 d1p d1 0
+vd2 d2p d2 0
+xarray vdd 0 vcas en0 en1 en2 en3 en4 en5 d1 d2 pm1 pm2 outp outn t1 t2 mirror_array
+xcmfb vdd 0 vbp vcm outp outn vctl vctlb cmfb
+
+* filter plates of C1 behind rppd
+xcp cp 0 cap_cmim w=57u l=57u m=1
+xrp outp cp 0 rppd w=2u l=4.5u m=1 b=0
+xcn cn 0 cap_cmim w=57u l=57u m=1
+xrn outn cn 0 rppd w=2u l=4.5u m=1 b=0
+
+* AC current probes, open at DC
+vmp outp mp dc 0 ac 0
+vmn outn mn dc 0 ac 0 180
+cmp mp 0 1u
+cmn mn 0 1u
+
+* supply, reference and code pins
+vdd vdd 0 {vdd}
+iref vdd iref 10u
+ven0 en0d 0 {vdd}
+ven1 en1d 0 0
+ven2 en2d 0 0
+ven3 en3d 0 0
+ven4 en4d 0 0
+ven5 en5d 0 0
+vfine0 fine0d 0 0
+vfine1 fine1d 0 0
+vfine2 fine2d 0 0
+vfine3 fine3d 0 0
+ren0 en0d en0 1k
+ren1 en1d en1 1k
+ren2 en2d en2 1k
+ren3 en3d en3 1k
+ren4 en4d en4 1k
+ren5 en5d en5 1k
+rfine0 fine0d fine0 1k
+rfine1 fine1d fine1 1k
+rfine2 fine2d fine2 1k
+rfine3 fine3d fine3 1k
+
+* input from vcm through 1 kOhm on each side
+ecm srccm 0 vcm 0 1
+vinp srcp srccm dc 0 ac 0.5
+vinn srcn srccm dc 0 ac 0.5 180
+rinp srcp inp 1k
+rinn srcn inn 1k
+
+.option method=gear reltol=1e-4
+
+.control
+set num_threads=1
+
+op
+let level = v(vdd)
+set supply = $&level
+
+* gm, tail current and pair gm at fine 0 then 15
+foreach fine 0 15
+  let high = $supply * ($fine gt 0)
+  alter vfine0 dc = high
+  alter vfine1 dc = high
+  alter vfine2 dc = high
+  alter vfine3 dc = high
+  op
+  let itail = i(vd1) + i(vd2)
+  set tail$fine = $&itail
+  ac lin 1 10k 10k
+  let gm = abs(i(vmp))
+  let gmpair = abs(i(vd1) - i(vd2))
+  set gm$fine = $&gm
+  set pair$fine = $&gmpair
+  destroy
+end
+let fine_span = $gm15 / $gm0
+let gm_f0_us = 1e6 * $gm0
+let gm_f15_us = 1e6 * $gm15
+let it_gm_f0_mv = 1000 * $tail0 / $pair0
+let it_gm_f15_mv = 1000 * $tail15 / $pair15
+echo "fine_span = $&fine_span"
+echo "gm_f0_us = $&gm_f0_us"
+echo "gm_f15_us = $&gm_f15_us"
+echo "it_gm_f0_mv = $&it_gm_f0_mv"
+echo "it_gm_f15_mv = $&it_gm_f15_mv"
+
+* DC gain at fine 15 from the output conductance
+alter vinp acmag = 0
+alter vinn acmag = 0
+alter vmp acmag = 0.5
+alter vmn acmag = 0.5
+ac lin 1 10k 10k
+let gout = abs(i(vmp))
+let gain_c10_db = 20 * log10($gm15 / gout)
+echo "gain_c10_db = $&gain_c10_db"
+destroy
+
+* excess phase of gm at the nominal cutoff of codes 10 and 8
+alter vinp acmag = 0.5
+alter vinn acmag = 0.5
+alter vmp acmag = 0
+alter vmn acmag = 0
+let fc10 = $gm15 / (2 * 3.14159265 * 1.41421356 * 2.5e-12)
+set fc10 = $&fc10
+ac lin 1 $fc10 $fc10
+let phase_c10_deg = 180 - abs(ph(i(vmp))) * 180 / 3.14159265
+echo "phase_c10_deg = $&phase_c10_deg"
+destroy
+alter ven1 dc = $supply
+let fc8 = $fc10 / 2.618
+set fc8 = $&fc8
+ac lin 1 $fc8 $fc8
+let phase_c8_deg = 180 - abs(ph(i(vmp))) * 180 / 3.14159265
+echo "phase_c8_deg = $&phase_c8_deg"
+.endc
+
+.end
