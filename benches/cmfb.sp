@@ -4,11 +4,11 @@ Neefil common-mode loops at v1 and v2, loop gain in the whole filter
 
 * filter as in the top level, with each cmfb sense broken at its gates
 xdac vdd 0 iref fine0 fine1 fine2 fine3 vtail vbn fine_dac
-xbias vdd 0 vbn vtail vcm vbp vcas bias
-xgm1 vdd 0 vcas vtail inp inn v1p v1n vc1 vc1b en0 en1 en2 en3 en4 en5 ota
-xgm3 vdd 0 vcas vtail v1p v1n v1p v1n vc1 vc1b en0 en1 en2 en3 en4 en5 ota
-xgm4 vdd 0 vcas vtail outp outn v1p v1n vc1 vc1b en0 en1 en2 en3 en4 en5 ota
-xgm2 vdd 0 vcas vtail v1n v1p outp outn vc2 vc2b en0 en1 en2 en3 en4 en5 ota
+xbias vdd 0 vbn vcm vbp bias
+xgm1 vdd 0 vtail inp inn v1p v1n vc1 vc1b en0 en1 en2 en3 en4 en5 ota
+xgm3 vdd 0 vtail v1p v1n v1p v1n vc1 vc1b en0 en1 en2 en3 en4 en5 ota
+xgm4 vdd 0 vtail outp outn v1p v1n vc1 vc1b en0 en1 en2 en3 en4 en5 ota
+xgm2 vdd 0 vtail v1n v1p outp outn vc2 vc2b en0 en1 en2 en3 en4 en5 ota
 xcm1 vdd 0 vbp vcm s1p s1n vc1 vc1b cmfb
 xcm2 vdd 0 vbp vcm s2p s2n vc2 vc2b cmfb
 xc1p c1p 0 cap_cmim w=57u l=57u m=1

@@ -8,7 +8,6 @@ vinp srcp srccm dc 0 ac 0.5
 vinn srcn srccm dc 0 ac 0.5 180
 
 .option method=gear reltol=1e-4
-.save v(outp) v(outn) v(vdd)
 
 .control
 set num_threads=1

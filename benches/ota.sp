@@ -2,11 +2,11 @@ Neefil OTA with its common-mode loop and filter load, code 10 and 8
 
 * one OTA on the v1 load, with probes on the pair drains
 xdac vdd 0 iref fine0 fine1 fine2 fine3 vtail vbn fine_dac
-xbias vdd 0 vbn vtail vcm vbp vcas bias
-xcore vdd 0 vtail inp inn d1p d2p pm1 pm2 outp outn t1 t2 vctl vctlb ota_core
+xbias vdd 0 vbn vcm vbp bias
+xcore vdd 0 vtail inp inn d1p d2p pm1 pm2 outp outn t1 t2 vctl vctlb cs ota_core
 vd1 d1p d1 0
 vd2 d2p d2 0
-xarray vdd 0 vcas en0 en1 en2 en3 en4 en5 d1 d2 pm1 pm2 outp outn t1 t2 mirror_array
+xarray vdd 0 cs en0 en1 en2 en3 en4 en5 d1 d2 pm1 pm2 outp outn t1 t2 mirror_array
 xcmfb vdd 0 vbp vcm outp outn vctl vctlb cmfb
 
 * filter plates of C1 behind rppd

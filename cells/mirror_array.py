@@ -13,7 +13,7 @@ FINGERS = [5, 8, 21, 55, 144, 377]
 FINGER_W, FINGER_L = 2.1, 1.1
 UNIT = 5
 STANDING = 2
-LIMITER = 3
+LIMITER_HALF = 2
 SWITCH_W_PER_FINGER = 0.06
 PORTS = ["vdd", "vss", "vcas", "en0", "en1", "en2", "en3", "en4", "en5",
          "d1", "d2", "pm1", "pm2", "outp", "outn", "t1", "t2"]
@@ -62,18 +62,20 @@ def main():
         sheet.mos("nmos", 200, y0, f"Mfeed{side}", f"fd{side}", diode, "vss", "vss", width(UNIT), FINGER_L, UNIT,
                   "one unit, feeds the PMOS mirror of this side")
         sheet.mos("nmos", 200, y0 - 150, f"Mcas{side}", mirror, "vcas", f"fd{side}", "vss", 4, 0.5, 2,
-                  "cascode, holds the feed drain near vcm against DIBL at low codes")
+                  "cascode on the pair source, holds the feed drain near vcm against DIBL")
         sheet.mos("nmos", 700, y0, f"Msink{side}", opposite, diode, "vss", "vss", width(UNIT), FINGER_L, UNIT,
                   "one unit, sinks the opposite output")
         sheet.mos("nmos", 1200, y0, f"Mstand{side}", opposite, diode, "vss", "vss", width(STANDING), FINGER_L, STANDING,
                   "standing sink of 0.4 unit, covers the source surplus and 3 sigma at code 0")
-        sheet.mos("nmos", 1700, y0, f"Mlim{side}", trim, diode, "vss", "vss", width(LIMITER), FINGER_L, LIMITER,
-                  "0.6 unit limiter, trim authority follows the code")
+        sheet.mos("nmos", 1700, y0, f"Mlim{side}a", trim, "d1", "vss", "vss", width(LIMITER_HALF), FINGER_L, LIMITER_HALF,
+                  "half of a 0.8 unit limiter, trim authority follows the code")
+        sheet.mos("nmos", 2200, y0, f"Mlim{side}b", trim, "d2", "vss", "vss", width(LIMITER_HALF), FINGER_L, LIMITER_HALF,
+                  "other half on the other gate line, so the trim adds no gm")
 
     # wire loads
     for index, (net, farads) in enumerate((("d1", "20f"), ("d2", "20f"), ("pm1", "5f"), ("pm2", "5f"),
                                            ("outp", "10f"), ("outn", "10f"))):
-        sheet.wire_load(2400 + 200 * index, 1400, f"Cw{index}", net, farads)
+        sheet.wire_load(2900 + 200 * index, 1400, f"Cw{index}", net, farads)
 
     sheet.write(here / "mirror_array.sch")
     symbol(here / "mirror_array.sym", PORTS)

@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -20 -20 120 -20 {}
-L 4 -20 300 120 300 {}
-L 4 -20 -20 -20 300 {}
-L 4 120 -20 120 300 {}
+L 4 -20 320 120 320 {}
+L 4 -20 -20 -20 320 {}
+L 4 120 -20 120 320 {}
 T {@symname} 0 -40 0 0 0.25 0.25 {}
 B 5 -42.5 -2.5 -37.5 2.5 {name=vdd dir=inout}
 L 7 -40 0 -20 0 {}
@@ -57,3 +57,6 @@ T {vctl} -15 254 0 0 0.15 0.15 {}
 B 5 -42.5 277.5 -37.5 282.5 {name=vctlb dir=inout}
 L 7 -40 280 -20 280 {}
 T {vctlb} -15 274 0 0 0.15 0.15 {}
+B 5 -42.5 297.5 -37.5 302.5 {name=cs dir=inout}
+L 7 -40 300 -20 300 {}
+T {cs} -15 294 0 0 0.15 0.15 {}

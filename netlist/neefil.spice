@@ -4,15 +4,15 @@
 
 * bias and fine code
 xdac vdd vss iref fine0 fine1 fine2 fine3 vtail vbn fine_dac
-xbias vdd vss vbn vtail vcm vbp vcas bias
+xbias vdd vss vbn vcm vbp bias
 
 * input transconductor gm1, damping gm3, feedback gm4 onto v1
-xgm1 vdd vss vcas vtail inp inn v1p v1n vc1 vc1b en0 en1 en2 en3 en4 en5 ota
-xgm3 vdd vss vcas vtail v1p v1n v1p v1n vc1 vc1b en0 en1 en2 en3 en4 en5 ota
-xgm4 vdd vss vcas vtail outp outn v1p v1n vc1 vc1b en0 en1 en2 en3 en4 en5 ota
+xgm1 vdd vss vtail inp inn v1p v1n vc1 vc1b en0 en1 en2 en3 en4 en5 ota
+xgm3 vdd vss vtail v1p v1n v1p v1n vc1 vc1b en0 en1 en2 en3 en4 en5 ota
+xgm4 vdd vss vtail outp outn v1p v1n vc1 vc1b en0 en1 en2 en3 en4 en5 ota
 
 * integrator gm2 onto v2, inputs crossed for the loop sign
-xgm2 vdd vss vcas vtail v1n v1p outp outn vc2 vc2b en0 en1 en2 en3 en4 en5 ota
+xgm2 vdd vss vtail v1n v1p outp outn vc2 vc2b en0 en1 en2 en3 en4 en5 ota
 
 * one common-mode loop per node
 xcm1 vdd vss vbp vcm v1p v1n vc1 vc1b cmfb

@@ -1,6 +1,8 @@
 * OTA
 
-.subckt ota vdd vss vcas vtail inp inn outp outn vctl vctlb en0 en1 en2 en3 en4 en5
-xcore vdd vss vtail inp inn d1 d2 pm1 pm2 outp outn t1 t2 vctl vctlb ota_core
-xarray vdd vss vcas en0 en1 en2 en3 en4 en5 d1 d2 pm1 pm2 outp outn t1 t2 mirror_array
+* The feed cascodes of the mirror array take their gate from the pair's common
+* source, which sits one pair VSG above the input common mode.
+.subckt ota vdd vss vtail inp inn outp outn vctl vctlb en0 en1 en2 en3 en4 en5
+xcore vdd vss vtail inp inn d1 d2 pm1 pm2 outp outn t1 t2 vctl vctlb cs ota_core
+xarray vdd vss cs en0 en1 en2 en3 en4 en5 d1 d2 pm1 pm2 outp outn t1 t2 mirror_array
 .ends ota
