@@ -15,6 +15,7 @@ UNIT = 5
 STANDING = 2
 LIMITER_HALF = 2
 SWITCH_W_PER_FINGER = 0.06
+SWITCH_W_MIN = 3.0
 PORTS = ["vdd", "vss", "vcas", "en0", "en1", "en2", "en3", "en4", "en5",
          "d1", "d2", "pm1", "pm2", "outp", "outn", "t1", "t2"]
 
@@ -44,11 +45,11 @@ def main():
         for index, fingers in enumerate(FINGERS):
             x = 200 + 500 * index
             gate = f"g{side}_{index}"
-            switch = max(0.3, round(SWITCH_W_PER_FINGER * fingers, 2))
+            switch = max(SWITCH_W_MIN, round(SWITCH_W_PER_FINGER * fingers, 2))
             sheet.mos("nmos", x, y0, f"Mw{side}_{index}", diode, gate, "vss", "vss", width(fingers), FINGER_L, fingers,
                       f"weight x^{2 * index - 1 if index else 0}: {fingers} fingers of {FINGER_W}/{FINGER_L}, W L over 2.3 um2 for step sigma")
             sheet.mos("nmos", x, y0 + 150, f"Mtn{side}_{index}", gate, f"en{index}", diode, "vss", switch, 0.13, 1,
-                      "0.06 um a finger, so every weight has the same switch RC")
+                      "0.06 um a finger for equal switch RC, 3 um at least so its noise stays below the weight's")
             sheet.mos("pmos", x, y0 + 270, f"Mtp{side}_{index}", gate, f"enb{index}", diode, "vdd", round(2 * switch, 2), 0.13, 1,
                       "twice the NMOS, for a gate line near 0.5 V")
             sheet.mos("nmos", x, y0 + 390, f"Mpd{side}_{index}", gate, f"enb{index}", "vss", "vss", 0.3, 0.13, 1,
