@@ -20,7 +20,8 @@ C {lab_pin.sym} -20 -300 0 0 {name=l2 lab=vbp}
 C {lab_pin.sym} 20 -270 0 1 {name=l3 lab=tail_p}
 C {lab_pin.sym} 20 -300 0 1 {name=l4 lab=vdd}
 T {Three fingers of the 2 uA vbp unit give 6 uA.
-Both tails draw 12 uA, the cell budget.} 70 -340 0 0 0.2 0.2 {}
+Both tails draw the 12 uA budget at 1.2 V
+(12.1 uA at 1.32 V).} 70 -340 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -300 0 0 {name=Mtn l=2u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -330 0 1 {name=l5 lab=vdd}
@@ -53,10 +54,10 @@ C {lab_pin.sym} 480 -150 0 0 {name=l22 lab=vcm}
 C {lab_pin.sym} 520 -120 0 1 {name=l23 lab=vctlb}
 C {lab_pin.sym} 520 -150 0 1 {name=l24 lab=vdd}
 T {M1 to M4 run at 3 uA in weak to moderate inversion
-(gm about 65 uS). The wells sit at vdd, so body effect
-raises VSG and the drains stay saturated with vctl
-up to 0.66 V at ss_hot. 6 um x 0.5 um keeps the
-drain load on vctl small and the offset near 1 mV.} 600 -200 0 0 0.2 0.2 {}
+(gm 47 to 65 uS over the corners). The wells sit at vdd,
+so body effect raises VSG and the drains keep 0.13 V
+of VSD with vctl at 0.67 V (ss_hot, code 10).
+6 um x 0.5 um keeps the drain load on vctl small.} 600 -200 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} -100 150 0 0 {name=Mla l=5.25u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -80 120 0 1 {name=l25 lab=vctl}
@@ -69,12 +70,12 @@ C {lab_pin.sym} 120 120 0 1 {name=l29 lab=vctlb}
 C {lab_pin.sym} 80 150 0 0 {name=l30 lab=sense_cm}
 C {lab_pin.sym} 120 180 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 120 150 0 1 {name=l32 lab=vss}
-T {Long loads (W/L 0.29) put the vctl level about
-0.2 V above the steering pair VGS, so the pair tail t
-clears the limiter VDS,sat while the level follows
-NMOS corners. Gates on sense_cm make them diodes for
-common mode only. 7.9 um2 keeps the inner
-common-mode loop above 60 degrees.} -240 230 0 0 0.2 0.2 {}
+T {Long loads (W/L 0.29) set the vctl level one Vov
+above the steering pair VGS, so the pair tail t stays
+56 mV or more above the limiter VDS,sat at code 10
+and the level follows the NMOS corners. Gates on
+sense_cm make them diodes for common mode only.
+At 7.9 um2 the inner common-mode loop keeps 65 degrees.} -240 230 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/rppd.sym} 300 50 0 0 {name=Ra w=0.5u l=250u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 20 0 1 {name=l33 lab=vctl}
@@ -83,9 +84,9 @@ C {lab_pin.sym} 300 80 0 1 {name=l34 lab=sense_cm}
 C {sg13g2_pr/rppd.sym} 400 50 0 0 {name=Rb w=0.5u l=250u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 20 0 1 {name=l35 lab=vctlb}
 C {lab_pin.sym} 400 80 0 1 {name=l36 lab=sense_cm}
-T {About 130 kOhm each. Sets the DC gain near
-10 from output common mode to vctl - vctlb.
-No DC current flows, so no offset.} 250 230 0 0 0.2 0.2 {}
+T {About 130 kOhm each. They set the DC gain
+from output common mode to vctl - vctlb at 7 to 11.
+No DC current flows in them, so they add no offset.} 250 230 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/rppd.sym} 600 50 0 0 {name=R2a w=0.5u l=110u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 20 0 1 {name=l37 lab=vctl}
@@ -103,10 +104,10 @@ C {sg13g2_pr/cap_cmim.sym} 800 150 0 0 {name=Cb model=cap_cmim w=25u l=25u m=1 s
 C {lab_pin.sym} 800 120 0 1 {name=l43 lab=lag_b}
 C {lab_pin.sym} 800 180 0 1 {name=l44 lab=sense_cm}
 T {Lag network. About 57 kOhm and 1 pF per side
-cut the gain to about 4 above 3 MHz, so the loop
-at code 10 keeps its phase while the DC gain
-stays near 10. Returning the capacitors to
-sense_cm also speeds up the inner common-mode loop.} 560 230 0 0 0.2 0.2 {}
+cut the gain to 3 to 4 at 10 MHz, so the loop at
+code 10 keeps its phase while the DC gain stays
+at 7 to 11. Returning the capacitors to sense_cm
+also speeds up the inner common-mode loop.} 560 230 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/cap_cpara.sym} 1000 50 0 0 {name=Cwa model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1000 20 0 1 {name=l45 lab=vctl}

@@ -13,9 +13,10 @@ FINGERS = [5, 8, 21, 55, 144, 377]
 FINGER_W, FINGER_L = 2.1, 1.1
 UNIT = 5
 STANDING = 2
-LIMITER_HALF = 2
+LIMITER_HALF = 1
 SWITCH_W_PER_FINGER = 0.06
 SWITCH_W_MIN = 3.0
+SOURCE_W_PER_FINGER = 2.0
 PORTS = ["vdd", "vss", "vcas", "en0", "en1", "en2", "en3", "en4", "en5",
          "d1", "d2", "pm1", "pm2", "outp", "outn", "t1", "t2"]
 
@@ -46,7 +47,8 @@ def main():
             x = 200 + 500 * index
             gate = f"g{side}_{index}"
             switch = max(SWITCH_W_MIN, round(SWITCH_W_PER_FINGER * fingers, 2))
-            sheet.mos("nmos", x, y0, f"Mw{side}_{index}", diode, gate, "vss", "vss", width(fingers), FINGER_L, fingers,
+            source = f"s{side}_{index}"
+            sheet.mos("nmos", x, y0, f"Mw{side}_{index}", diode, gate, source, "vss", width(fingers), FINGER_L, fingers,
                       f"weight x^{2 * index - 1 if index else 0}: {fingers} fingers of {FINGER_W}/{FINGER_L}, W L over 2.3 um2 for step sigma")
             sheet.mos("nmos", x, y0 + 150, f"Mtn{side}_{index}", gate, f"en{index}", diode, "vss", switch, 0.13, 1,
                       "0.06 um a finger for equal switch RC, 3 um at least so its noise stays below the weight's")
@@ -54,24 +56,34 @@ def main():
                       "twice the NMOS, for a gate line near 0.5 V")
             sheet.mos("nmos", x, y0 + 390, f"Mpd{side}_{index}", gate, f"enb{index}", "vss", "vss", 0.3, 0.13, 1,
                       "holds an off weight at vss, no DC")
+            sheet.mos("nmos", x + 250, y0 + 150, f"Ms{side}_{index}", source, f"en{index}", "vss", "vss",
+                      round(SOURCE_W_PER_FINGER * fingers, 2), 0.13, fingers,
+                      "source switch, 2 um a finger: an off weight leaks about 14 nA a finger at ff_hot with its gate at vss")
 
-    # output devices on each gate line
+    # output devices on each gate line, each on an always-on source device like a weight's switch
+    def output(x, y, name, drain, gate, fingers, finger_w, note):
+        source = f"s{name.lower()}"
+        sheet.mos("nmos", x, y, f"M{name}", drain, gate, source, "vss", round(fingers * finger_w, 3), FINGER_L, fingers, note)
+        sheet.mos("nmos", x + 250, y + 150, f"Mon{name}", source, "vdd", "vss", "vss",
+                  round(SOURCE_W_PER_FINGER * fingers * finger_w / FINGER_W, 2), 0.13, fingers,
+                  "always on, matches the source switch of the weights")
+
     for side in (1, 2):
-        y0 = 1400 if side == 1 else 1800
+        y0 = 1400 if side == 1 else 1900
         diode, mirror, trim = f"d{side}", f"pm{side}", f"t{side}"
         opposite = "outn" if side == 1 else "outp"
-        sheet.mos("nmos", 200, y0, f"Mfeed{side}", f"fd{side}", diode, "vss", "vss", width(UNIT), FINGER_L, UNIT,
-                  "one unit, feeds the PMOS mirror of this side")
+        output(200, y0, f"feed{side}", f"fd{side}", diode, UNIT, FINGER_W / 2,
+               "half a unit in half-width fingers, feeds the 1:2 PMOS mirror of this side")
         sheet.mos("nmos", 200, y0 - 150, f"Mcas{side}", mirror, "vcas", f"fd{side}", "vss", 4, 0.5, 2,
                   "cascode on the pair source, holds the feed drain near vcm against DIBL")
-        sheet.mos("nmos", 700, y0, f"Msink{side}", opposite, diode, "vss", "vss", width(UNIT), FINGER_L, UNIT,
-                  "one unit, sinks the opposite output")
-        sheet.mos("nmos", 1200, y0, f"Mstand{side}", opposite, diode, "vss", "vss", width(STANDING), FINGER_L, STANDING,
-                  "standing sink of 0.4 unit, covers the source surplus and 3 sigma at code 0")
-        sheet.mos("nmos", 1700, y0, f"Mlim{side}a", trim, "d1", "vss", "vss", width(LIMITER_HALF), FINGER_L, LIMITER_HALF,
-                  "half of a 0.8 unit limiter, trim authority follows the code")
-        sheet.mos("nmos", 2200, y0, f"Mlim{side}b", trim, "d2", "vss", "vss", width(LIMITER_HALF), FINGER_L, LIMITER_HALF,
-                  "other half on the other gate line, so the trim adds no gm")
+        output(700, y0, f"sink{side}", opposite, diode, UNIT, FINGER_W,
+               "one unit, sinks the opposite output")
+        output(1200, y0, f"stand{side}", opposite, diode, STANDING, FINGER_W,
+               "standing sink of 0.4 unit, covers the source surplus and 3 sigma at code 0")
+        output(1700, y0, f"lim{side}a", trim, "d1", LIMITER_HALF, FINGER_W,
+               "half of a 0.4 unit limiter, trim authority follows the code")
+        output(2200, y0, f"lim{side}b", trim, "d2", LIMITER_HALF, FINGER_W,
+               "other half on the other gate line, so the trim adds no gm")
 
     # wire loads
     for index, (net, farads) in enumerate((("d1", "20f"), ("d2", "20f"), ("pm1", "5f"), ("pm2", "5f"),

@@ -39,19 +39,19 @@ C {lab_pin.sym} 280 -200 0 0 {name=l10 lab=inn}
 C {lab_pin.sym} 320 -230 0 1 {name=l11 lab=cs}
 C {lab_pin.sym} 320 -200 0 1 {name=l12 lab=cs}
 T {matched to M1} 360 -180 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 100 0 0 {name=Mp1d l=1u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 100 0 0 {name=Mp1d l=1u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -180 130 0 1 {name=l13 lab=pm1}
 C {lab_pin.sym} -220 100 0 0 {name=l14 lab=pm1}
 C {lab_pin.sym} -180 70 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} -180 100 0 1 {name=l16 lab=vdd}
-T {1:1 mirror diode, L of 1 um keeps the VDS surplus small} -140 120 0 0 0.15 0.15 {}
+T {1:2 mirror diode, half the output device, saves half the feed current} -140 120 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 100 0 0 {name=Mp1o l=1u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 130 0 1 {name=l17 lab=outp}
 C {lab_pin.sym} 280 100 0 0 {name=l18 lab=pm1}
 C {lab_pin.sym} 320 70 0 1 {name=l19 lab=vdd}
 C {lab_pin.sym} 320 100 0 1 {name=l20 lab=vdd}
 T {sources I1/A plus trim into outp} 360 120 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 300 0 0 {name=Mp2d l=1u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 300 0 0 {name=Mp2d l=1u w=12u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -180 330 0 1 {name=l21 lab=pm2}
 C {lab_pin.sym} -220 300 0 0 {name=l22 lab=pm2}
 C {lab_pin.sym} -180 270 0 1 {name=l23 lab=vdd}
