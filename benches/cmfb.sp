@@ -65,7 +65,10 @@ ecm srccm 0 vcm 0 1
 rinp srccm inp 1k
 rinn srccm inn 1k
 
-.option method=gear reltol=1e-4
+* gear and reltol 1e-4 against the kit's time-step stops; gminsteps=0 goes straight to
+* source stepping, since gmin stepping fails at most code changes (the source nodes of
+* weights that are switched off) and source stepping reaches the same point in a tenth the time
+.option method=gear reltol=1e-4 gminsteps=0
 
 .control
 set num_threads=1
