@@ -2,24 +2,31 @@ Neefil common-mode loops at v1 and v2, loop gain in the whole filter
 
 .include netlist/ota.spice
 
-* filter as in the top level, with each cmfb sense broken at its gates
+* filter as in the top level (keep in step with it), with each cmfb sense broken at its gates
 xdac vdd 0 iref fine0 fine1 fine2 fine3 vtail vbn fine_dac
 xbias vdd 0 vbn vcm vbp bias
-xgm1 vdd 0 vtail inp inn v1p v1n vc1 vc1b en0 en1 en2 en3 en4 en5 ota
+xgm1 vdd 0 vtail inp inn v1p v1n vc1 vc1b en0 en1 en2 en3 en4 en5 ota_input
 xgm3 vdd 0 vtail v1p v1n v1p v1n vc1 vc1b en0 en1 en2 en3 en4 en5 ota
 xgm4 vdd 0 vtail outp outn v1p v1n vc1 vc1b en0 en1 en2 en3 en4 en5 ota
 xgm2 vdd 0 vtail v1n v1p outp outn vc2 vc2b en0 en1 en2 en3 en4 en5 ota
 xcm1 vdd 0 vbp vcm s1p s1n vc1 vc1b cmfb
 xcm2 vdd 0 vbp vcm s2p s2n vc2 vc2b cmfb
 xc1p c1p 0 cap_cmim w=57u l=57u m=1
-xr1p v1p c1p 0 rppd w=2u l=4.5u m=1 b=0
+xr1p v1p m1p 0 rppd w=2u l=3.6u m=1 b=0
+xr1pb m1p c1p 0 rppd w=2u l=3.6u m=1 b=0
+xs1p m1p fine3 c1p 0 sg13_lv_nmos w=20u l=0.13u ng=4 m=1
 xc1n c1n 0 cap_cmim w=57u l=57u m=1
-xr1n v1n c1n 0 rppd w=2u l=4.5u m=1 b=0
+xr1n v1n m1n 0 rppd w=2u l=3.6u m=1 b=0
+xr1nb m1n c1n 0 rppd w=2u l=3.6u m=1 b=0
+xs1n m1n fine3 c1n 0 sg13_lv_nmos w=20u l=0.13u ng=4 m=1
 xc2p c2p 0 cap_cmim w=81u l=81u m=1
-xr2p outp c2p 0 rppd w=2u l=2.1u m=1 b=0
+xr2p outp m2p 0 rppd w=2u l=1.7u m=1 b=0
+xr2pb m2p c2p 0 rppd w=2u l=1.68u m=1 b=0
+xs2p m2p fine3 c2p 0 sg13_lv_nmos w=40u l=0.13u ng=8 m=1
 xc2n c2n 0 cap_cmim w=81u l=81u m=1
-xr2n outn c2n 0 rppd w=2u l=2.1u m=1 b=0
-
+xr2n outn m2n 0 rppd w=2u l=1.7u m=1 b=0
+xr2nb m2n c2n 0 rppd w=2u l=1.68u m=1 b=0
+xs2n m2n fine3 c2n 0 sg13_lv_nmos w=40u l=0.13u ng=8 m=1
 * loop breaks, closed at DC, each shorted while the other loop is measured
 l1p v1p s1p 1g
 l1n v1n s1n 1g
@@ -65,10 +72,7 @@ ecm srccm 0 vcm 0 1
 rinp srccm inp 1k
 rinn srccm inn 1k
 
-* gear and reltol 1e-4 against the kit's time-step stops; gminsteps=0 goes straight to
-* source stepping, since gmin stepping fails at most code changes (the source nodes of
-* weights that are switched off) and source stepping reaches the same point in a tenth the time
-.option method=gear reltol=1e-4 gminsteps=0
+.option method=gear reltol=1e-4
 
 .control
 set num_threads=1

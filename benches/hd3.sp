@@ -12,10 +12,7 @@ rfinecode finecode 0 1meg
 vinp srcp srccm dc 0 ac 0.5 sin(0 0.01 1meg)
 vinn srcn srccm dc 0 ac 0.5 180 sin(0 -0.01 1meg)
 
-* gear and reltol 1e-4 against the kit's time-step stops; gminsteps=0 goes straight to
-* source stepping, since gmin stepping fails at most code changes (the source nodes of
-* weights that are switched off) and source stepping reaches the same point in a tenth the time
-.option method=gear reltol=1e-4 gminsteps=0
+.option method=gear reltol=1e-4
 .save v(outp) v(outn) v(vdd) v(finecode)
 
 .control

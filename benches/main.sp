@@ -10,10 +10,7 @@ vbp midp srccm dc 0 sin(0 0.01 16meg)
 vinn srcn midn dc 0 ac 0.5 180 sin(0 -0.01 1meg)
 vbn midn srccm dc 0 sin(0 -0.01 16meg)
 
-* gear and reltol 1e-4 against the kit's time-step stops; gminsteps=0 goes straight to
-* source stepping, since gmin stepping fails at most code changes (the source nodes of
-* weights that are switched off) and source stepping reaches the same point in a tenth the time
-.option method=gear reltol=1e-4 gminsteps=0
+.option method=gear reltol=1e-4
 .save v(outp) v(outn) v(vdd)
 
 .control

@@ -11,9 +11,13 @@ xcmfb vdd 0 vbp vcm outp outn vctl vctlb cmfb
 
 * filter plates of C1 behind rppd
 xcp cp 0 cap_cmim w=57u l=57u m=1
-xrp outp cp 0 rppd w=2u l=4.5u m=1 b=0
+xrp outp mp1 0 rppd w=2u l=3.6u m=1 b=0
+xrpb mp1 cp 0 rppd w=2u l=3.6u m=1 b=0
+xsp mp1 fine3 cp 0 sg13_lv_nmos w=20u l=0.13u ng=4 m=1
 xcn cn 0 cap_cmim w=57u l=57u m=1
-xrn outn cn 0 rppd w=2u l=4.5u m=1 b=0
+xrn outn mn1 0 rppd w=2u l=3.6u m=1 b=0
+xrnb mn1 cn 0 rppd w=2u l=3.6u m=1 b=0
+xsn mn1 fine3 cn 0 sg13_lv_nmos w=20u l=0.13u ng=4 m=1
 
 * AC current probes, open at DC
 vmp outp mp dc 0 ac 0
@@ -52,10 +56,7 @@ vinn srcn srccm dc 0 ac 0.5 180
 rinp srcp inp 1k
 rinn srcn inn 1k
 
-* gear and reltol 1e-4 against the kit's time-step stops; gminsteps=0 goes straight to
-* source stepping, since gmin stepping fails at most code changes (the source nodes of
-* weights that are switched off) and source stepping reaches the same point in a tenth the time
-.option method=gear reltol=1e-4 gminsteps=0
+.option method=gear reltol=1e-4
 
 .control
 set num_threads=1

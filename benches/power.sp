@@ -8,10 +8,7 @@ Neefil supply power at the top code, fine 15
 vinp srcp srccm dc 0
 vinn srcn srccm dc 0
 
-* gear and reltol 1e-4 against the kit's time-step stops; gminsteps=0 goes straight to
-* source stepping, since gmin stepping fails at most code changes (the source nodes of
-* weights that are switched off) and source stepping reaches the same point in a tenth the time
-.option method=gear reltol=1e-4 gminsteps=0
+.option method=gear reltol=1e-4
 .save v(vdd) i(vdd) v(outp) v(outn)
 
 .control

@@ -38,10 +38,7 @@ rinn srccm inn 1k
 
 xdut vdd 0 inp inn outp outn iref fine0 fine1 fine2 fine3 en0 en1 en2 en3 en4 en5 vcm neefil
 
-* gear and reltol 1e-4 against the kit's time-step stops; gminsteps=0 goes straight to
-* source stepping, since gmin stepping fails at most code changes (the source nodes of
-* weights that are switched off) and source stepping reaches the same point in a tenth the time
-.option method=gear reltol=1e-4 gminsteps=0
+.option method=gear reltol=1e-4
 .save v(vcm) v(outp) v(outn) v(xdut.v1p) v(xdut.v1n)
 
 .control

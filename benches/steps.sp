@@ -8,10 +8,7 @@ Neefil coarse steps at fine 8, one mismatch sample a run
 vinp srcp srccm dc 0 ac 0.5
 vinn srcn srccm dc 0 ac 0.5 180
 
-* gear and reltol 1e-4 against the kit's time-step stops; gminsteps=0 goes straight to
-* source stepping, since gmin stepping fails at most code changes (the source nodes of
-* weights that are switched off) and source stepping reaches the same point in a tenth the time
-.option method=gear reltol=1e-4 gminsteps=0
+.option method=gear reltol=1e-4
 .save v(outp) v(outn) v(vdd) v(vcm) v(xdut.v1p) v(xdut.v1n) v(xdut.vc1) v(xdut.vc1b) v(xdut.vc2) v(xdut.vc2b)
 
 .control

@@ -84,3 +84,97 @@ With 1:1 PMOS mirrors the filter drew 1.27 mW at code 10, fine 15 (``power``
 bench, schematic, tt), over the 1.2 mW limit, mainly because the steering pair
 dumps the unused share of each limiter. The PMOS mirrors are now 1:2 with a
 half-unit feed, and the limiter is 0.4 unit. The same bench gave 1.01 mW.
+
+Operating point time
+--------------------
+
+With the source switches in, most operating points fail the direct Newton
+iteration and both gmin stepping methods, and converge only by source stepping.
+A sample of the ``steps`` bench then took about 88 s of CPU against the 20 s that
+the plan allows (``signoff sim``, schematic, tt). Going straight to source
+stepping (``gminsteps=0``) cut a sample to 10 s and gave the same operating
+point at tt. At ss_cold, however, source stepping then failed, and the
+pseudo-transient fallback settled with the output common mode 204 mV above
+``vcm`` at code 0, fine 0, while the default sequence gave 1.4 mV. The benches
+are back on the default sequence, and the CPU ceiling per sample is missed. The
+cause of the gmin stepping failures (a singular matrix at the lag node of the
+``cmfb`` cell is reported) is not found yet.
+
+Mirror pole at fine 0
+---------------------
+
+The series resistors put their zero on the code-10 mirror pole at fine 15. At
+fine 0 the diode current is 3.5 times lower, the pole falls, and the fixed zero
+no longer cancels it. The cutoff at code 10, fine 0 rose, the coarse step from
+code 9 to code 10 grew to 1.69, and the overlap of bands 9 and 10 fell to 1.6 %
+(``ac`` bench, schematic, tt). Each plate resistor is now two segments of equal
+length, and an NMOS switch driven by ``fine3`` shorts the second one from fine 8
+up. The first segment was shortened from 4.5 um to 3.6 um (C1) and from 2.1 um
+to 1.7 um (C2) to take up the switch resistance. The same bench gave an overlap
+of 10.2 %, a peak of 0.03 dB and step errors of 3.2 % and 3.9 % at fine 0 and 15.
+
+Passband gain at code 0
+-----------------------
+
+At code 0, fine 15 the output devices run at about 0.3 uA in weak inversion with
+their drains at ``vcm`` and their gates near 0.16 V. The operating point of one
+OTA gave g_ds/I_D of about 0.94 per volt for the NMOS output device (DIBL), so the
+OTA's DC gain falls to about 23 dB and the filter's gain at fc/10 was -0.67 dB
+against the 0.5 dB limit (``ac`` bench, schematic, tt). The DC gain of the biquad
+is gm1/gm4 less the output node's loss. The input OTA now has three more tail
+fingers (35 against 32), so gm1 is about 6 % higher than gm4. The same bench gave
+-0.27 dB at code 0 and +0.17 dB at code 10, and the power rose from 1.01 mW to
+1.03 mW.
+
+Fine span
+---------
+
+The fine span of one OTA is 1.97 at tt and 1.85 at ff_cold (``ota`` bench,
+schematic), against 2.0. The tail current spans 3.38:1 and the pair's gm 2.07:1
+at tt, but the ratio of OTA gm to pair gm falls from 1.19 at fine 0 to 1.13 at
+fine 15 (1.32 to 1.21 at ff_cold). Two causes were found. The standing sink sits
+on the signal-carrying gate line, so it adds 0.4 to the sink path's ratio, and
+the output devices' drains sit at ``vcm`` while the diode's drain rises with the
+current, so the output ratio falls at high current. Attempts so far:
+
+1. Splitting the limiter and fixing ``vcm`` raised the span from 1.85 to 1.96
+   (earlier notes).
+2. A wider pair (20 um and 24 um against 16 um) gave 2.008 and 2.038 at tt, but
+   pulled I_T/gm at fine 0 to 130 mV and 122 mV. HD3 at ff_cold, fine 0 was
+   -40.6 dBc with the 16 um pair, so the wider pair was not kept.
+3. Narrower PMOS mirrors (half and a third of the width) lowered the span to
+   1.960 and 1.943.
+
+The row stays open. A standing sink split over both gate lines, as the limiter
+is, would remove the first cause but lowers gm by about 17 %.
+
+Integrated noise
+----------------
+
+The integrated output noise at the top code is 221 uV against 150 uV (``noise``
+bench, schematic, tt). The ``.noise`` contributions of each device, integrated
+from 1 kHz to 26 MHz, put 29 % of the noise power in the input pairs, 21 % in the
+enabled mirror weight (the diode), 24 % in the PMOS mirrors, 8 % in the feed
+devices, 4 % each in the output sinks and the smallest gate switches, and under
+1 % in the resistors. The pairs alone give 118 uV, which is 8.4 kT/C1, so the
+plan's 11 to 12 kT/C1 leaves the rest of the OTA only 35 % of the pairs' noise
+power. A mirror OTA whose mirror runs at the pair's current cannot meet that.
+Attempts so far:
+
+1. Gate switches no narrower than 3 um: 253 uV to 204 uV (earlier note). The
+   1:2 PMOS mirrors taken for power later raised it to 221 uV.
+2. PMOS mirrors at a lower gm/I_D (half the width, twice the length): 208 uV.
+3. Capacitors and every tail 15.6 % larger (37 tail fingers): 208 uV at
+   1.17 mW.
+
+Reaching 150 uV with this OTA takes about 2.2 times the capacitance and the gm,
+about 2.2 mW. The row is out of reach under the 1.2 mW power limit with this
+topology, and stays on the pending list with its best figure.
+
+Common-mode loop at v1, ff_cold
+-------------------------------
+
+Node v1 carries three OTAs on C1, and node v2 one OTA on C2, so the v1 loop
+crosses over about four times higher. At ff_cold, code 10, fine 15, the v1 loop
+crossed at 41 MHz with 43.7 degrees of margin (``cmfb`` bench, schematic). A
+``cmfb`` cell sized for the v1 load, with about half the gain, is the planned fix.
