@@ -9,7 +9,7 @@ PYTHON ?= python3
 BENCH ?= ac
 CORNER ?= tt
 
-.PHONY: all netlist test sim signoff clean
+.PHONY: all netlist test sim presets signoff clean
 
 all: netlist
 
@@ -34,6 +34,12 @@ test:
 # Run one bench at one corner while designing
 sim: netlist
 	signoff sim signoff/neefil.toml $(BENCH) --corner $(CORNER)
+
+# Record the recovery from outputs preset at vss and at vdd, at every corner
+presets: netlist
+	for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
+	  signoff sim signoff/neefil.toml presets --corner $$corner --out $(BUILD)/presets_$$corner || exit 1; \
+	done
 
 # Run the whole sign-off
 signoff: netlist

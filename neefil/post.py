@@ -210,15 +210,16 @@ def bench_noise(folder):
     return [("vn_uv", noise * 1e6), ("dr_db", ratio)], []
 
 
-def bench_startup(folder):
-    paths = sorted(folder.glob("startup_*.dat"))
+def _settle_files(folder, prefix, figure):
+    """Settling time of every PREFIX_*.dat file, and the worst of them."""
+    paths = sorted(folder.glob(f"{prefix}_*.dat"))
     if not paths:
-        raise MeasureError(f"{folder}: no startup_*.dat files")
+        raise MeasureError(f"{folder}: no {prefix}_*.dat files")
 
     # Measure every file, so one that never settles still shows the others
     figures, problems, times = [], [], []
     for path in paths:
-        name = path.stem[len("startup_"):]
+        name = path.stem[len(prefix) + 1:]
         try:
             if not FIGURE_NAME.fullmatch(name):
                 raise MeasureError(f"{path}: '{name}' cannot form a figure name")
@@ -230,10 +231,18 @@ def bench_startup(folder):
             problems.append(str(error))
             continue
         times.append(settled)
-        figures.append((f"settle_{name}_us", settled * 1e6))
+        figures.append((f"{figure}_{name}_us", settled * 1e6))
     if not problems:
-        figures.insert(0, ("settle_us", max(times) * 1e6))
+        figures.insert(0, (f"{figure}_us", max(times) * 1e6))
     return figures, problems
+
+
+def bench_startup(folder):
+    return _settle_files(folder, "startup", "settle")
+
+
+def bench_presets(folder):
+    return _settle_files(folder, "presets", "recovery")
 
 
 BENCHES = {
@@ -243,6 +252,7 @@ BENCHES = {
     "main": bench_main,
     "noise": bench_noise,
     "startup": bench_startup,
+    "presets": bench_presets,
 }
 
 

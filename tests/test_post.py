@@ -26,7 +26,7 @@ TOLERANCES = [
     (r"peak_db", "absolute", 2e-3),
     (r"hd[23]_dbc|dr_db|rejection_db", "absolute", 0.01),
     (r"vout_pp_mv|vn_uv", "relative", 1e-3),
-    (r"settle_.*us", "absolute", 0.02),
+    (r"(settle|recovery)_.*us", "absolute", 0.02),
 ]
 
 # Data file damaged in each bench
@@ -37,6 +37,13 @@ TARGETS = {
     "main": "main.dat",
     "noise": "noise.dat",
     "startup": "startup_c10.dat",
+    "presets": "presets_c10_rail1.dat",
+}
+
+# Benches that take every file they find: the worst figure, and one that a damaged file leaves
+SETTLING = {
+    "startup": ("settle_us", "settle_c0_us"),
+    "presets": ("recovery_us", "recovery_c0_rail0_us"),
 }
 
 
@@ -175,21 +182,22 @@ def test_bad_data_file(bench, kind, tmp_path, capsys):
     folder = copy_case(bench, tmp_path)
 
     # Startup takes whatever files are there, so only an empty set is missing data
-    if bench == "startup" and kind == "missing":
-        for path in folder.glob("startup_*.dat"):
+    if bench in SETTLING and kind == "missing":
+        for path in folder.glob(f"{bench}_*.dat"):
             path.unlink()
         code, out, err = run([bench, "--dir", str(folder)], capsys)
         assert code == 1
-        assert "no startup_*.dat" in err and out == ""
+        assert f"no {bench}_*.dat" in err and out == ""
         return
 
     damage(folder / TARGETS[bench], kind)
     code, out, err = run([bench, "--dir", str(folder)], capsys)
     assert code == 1
     assert TARGETS[bench] in err
-    if bench == "startup":
-        assert "settle_us" not in parse_figures(out)
-        assert "settle_c0_us" in parse_figures(out)
+    if bench in SETTLING:
+        worst, other = SETTLING[bench]
+        assert worst not in parse_figures(out)
+        assert other in parse_figures(out)
     else:
         assert out == ""
 

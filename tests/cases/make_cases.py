@@ -254,6 +254,31 @@ def make_startup(folder, bad_folder):
                  [time, vcm, vcm + 0.030 + 0.2 * np.exp(-time / 10e-6)])
 
 
+# Bench presets
+
+def make_presets(folder):
+    folder.mkdir(exist_ok=True)
+    rng = np.random.default_rng(SEED + 2)
+    tolerance = 0.020
+    vcm = 0.45
+
+    # Write each case as an exponential from its rail onto vcm
+    cases = [("c0_rail0", 0.0, 120e-6), ("c0_rail1", 1.2, 90e-6),
+             ("c10_rail0", 0.0, 2e-6), ("c10_rail1", 1.2, 3e-6)]
+    figures = []
+    for name, rail, tau in cases:
+        steps = rng.uniform(0.5, 1.5, size=800) * tau / 40.0
+        time = np.concatenate(([0.0], np.cumsum(steps)))
+        time = np.union1d(time[time < 20.0 * tau], [20.0 * tau])
+        start = rail - vcm
+        trace = vcm + start * np.exp(-time / tau)
+        write_wrdata(folder / f"presets_{name}.dat", ["time", "v(vcm)", "v1cm", "v2cm"],
+                     [time, np.full(time.size, vcm), trace, vcm + 0.5 * (trace - vcm)])
+        figures.append((f"recovery_{name}_us", tau * math.log(abs(start) / tolerance) * 1e6))
+    figures.insert(0, ("recovery_us", max(value for _, value in figures)))
+    write_figures(folder / "expected.txt", figures)
+
+
 def main():
     bad_folder = HERE / "bad"
     bad_folder.mkdir(exist_ok=True)
@@ -263,6 +288,7 @@ def main():
     make_main(HERE / "main")
     make_noise(HERE / "noise")
     make_startup(HERE / "startup", bad_folder)
+    make_presets(HERE / "presets")
     print("done")
 
 
