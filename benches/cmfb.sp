@@ -27,6 +27,9 @@ xc2n c2n 0 cap_cmim w=81u l=81u m=1
 xr2n outn m2n 0 rppd w=2u l=1.7u m=1 b=0
 xr2nb m2n c2n 0 rppd w=2u l=1.68u m=1 b=0
 xs2n m2n fine3 c2n 0 sg13_lv_nmos w=40u l=0.13u ng=8 m=1
+* start the operating point with the filter nodes near vcm
+.nodeset v(outp)=0.35 v(outn)=0.35 v(v1p)=0.35 v(v1n)=0.35
+
 * loop breaks, closed at DC, each shorted while the other loop is measured
 l1p v1p s1p 1g
 l1n v1n s1n 1g
@@ -72,7 +75,9 @@ ecm srccm 0 vcm 0 1
 rinp srccm inp 1k
 rinn srccm inn 1k
 
-.option method=gear reltol=1e-4
+* rshunt: a 1 TOhm shunt on every node gives the open source nodes of off weights a DC path,
+* without which some operating points at code 0 fail and fall back to an unsettled transient
+.option method=gear reltol=1e-4 rshunt=1e12
 
 .control
 set num_threads=1

@@ -36,3 +36,8 @@ rinp srcp inp 1k
 rinn srcn inn 1k
 
 xdut vdd 0 inp inn outp outn iref fine0 fine1 fine2 fine3 en0 en1 en2 en3 en4 en5 vcm neefil
+
+* start every operating point with the filter nodes near vcm; at code 0 and ss_cold
+* Newton otherwise can fail, and the transient fallback stops before the common-mode
+* loops settle (up to 200 mV off vcm)
+.nodeset v(outp)=0.35 v(outn)=0.35 v(xdut.v1p)=0.35 v(xdut.v1n)=0.35

@@ -96,9 +96,16 @@ stepping (``gminsteps=0``) cut a sample to 10 s and gave the same operating
 point at tt. At ss_cold, however, source stepping then failed, and the
 pseudo-transient fallback settled with the output common mode 204 mV above
 ``vcm`` at code 0, fine 0, while the default sequence gave 1.4 mV. The benches
-are back on the default sequence, and the CPU ceiling per sample is missed. The
-cause of the gmin stepping failures (a singular matrix at the lag node of the
-``cmfb`` cell is reported) is not found yet.
+are back on the default sequence.
+
+The same fallback also failed two of the 30 mismatch samples of the ``trim`` bench at
+ss_cold, code 0, fine 0, with a common-mode error of 206 mV. A transient from code 10
+to code 0 in that sample settled within 2 mV of ``vcm``, so the operating point, not
+the trim, was at fault. Two changes made every sample converge without the fallback:
+a 1 TOhm shunt on every node (``rshunt``), which gives the open source nodes of
+the off weights a DC path, and a ``.nodeset`` of the four filter nodes at 0.35 V. The
+``trim`` bench then passed all 30 samples at ss_cold, and a ``steps`` sample at tt
+took about 39 s of CPU, still above the plan's 20 s (``signoff sim``, schematic).
 
 Mirror pole at fine 0
 ---------------------
