@@ -1,6 +1,7 @@
 Neefil common-mode loops at v1 and v2, loop gain in the whole filter
 
 .include netlist/ota.spice
+.include netlist/neefil.spice
 
 * filter as in the top level (keep in step with it), with each cmfb sense broken at its gates
 xdac vdd 0 iref fine0 fine1 fine2 fine3 vtail vbn fine_dac
@@ -11,22 +12,11 @@ xgm4 vdd 0 vtail outp outn v1p v1n vc1 vc1b en0 en1 en2 en3 en4 en5 ota
 xgm2 vdd 0 vtail v1n v1p outp outn vc2 vc2b en0 en1 en2 en3 en4 en5 ota
 xcm1 vdd 0 vbp vcm s1p s1n vc1 vc1b cmfb
 xcm2 vdd 0 vbp vcm s2p s2n vc2 vc2b cmfb
-xc1p c1p 0 cap_cmim w=57u l=57u m=1
-xr1p v1p m1p 0 rppd w=2u l=3.6u m=1 b=0
-xr1pb m1p c1p 0 rppd w=2u l=3.6u m=1 b=0
-xs1p m1p fine3 c1p 0 sg13_lv_nmos w=20u l=0.13u ng=4 m=1
-xc1n c1n 0 cap_cmim w=57u l=57u m=1
-xr1n v1n m1n 0 rppd w=2u l=3.6u m=1 b=0
-xr1nb m1n c1n 0 rppd w=2u l=3.6u m=1 b=0
-xs1n m1n fine3 c1n 0 sg13_lv_nmos w=20u l=0.13u ng=4 m=1
-xc2p c2p 0 cap_cmim w=81u l=81u m=1
-xr2p outp m2p 0 rppd w=2u l=1.7u m=1 b=0
-xr2pb m2p c2p 0 rppd w=2u l=1.68u m=1 b=0
-xs2p m2p fine3 c2p 0 sg13_lv_nmos w=40u l=0.13u ng=8 m=1
-xc2n c2n 0 cap_cmim w=81u l=81u m=1
-xr2n outn m2n 0 rppd w=2u l=1.7u m=1 b=0
-xr2nb m2n c2n 0 rppd w=2u l=1.68u m=1 b=0
-xs2n m2n fine3 c2n 0 sg13_lv_nmos w=40u l=0.13u ng=8 m=1
+xc1p v1p 0 fine1 fine2 fine3 plate_c1
+xc1n v1n 0 fine1 fine2 fine3 plate_c1
+xc2p outp 0 fine1 fine2 fine3 plate_c2
+xc2n outn 0 fine1 fine2 fine3 plate_c2
+
 * start the operating point with the filter nodes near vcm
 .nodeset v(outp)=0.35 v(outn)=0.35 v(v1p)=0.35 v(v1n)=0.35
 

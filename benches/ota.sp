@@ -1,5 +1,8 @@
 Neefil OTA with its common-mode loop and filter load, code 10 and 8
 
+.include netlist/ota.spice
+.include netlist/neefil.spice
+
 * one OTA on the v1 load, with probes on the pair drains
 xdac vdd 0 iref fine0 fine1 fine2 fine3 vtail vbn fine_dac
 xbias vdd 0 vbn vcm vbp bias
@@ -10,15 +13,8 @@ xarray vdd 0 cs en0 en1 en2 en3 en4 en5 d1 d2 pm1 pm2 outp outn t1 t2 mirror_arr
 xcmfb vdd 0 vbp vcm outp outn vctl vctlb cmfb
 
 * filter plates of C1 behind rppd
-xcp cp 0 cap_cmim w=57u l=57u m=1
-xrp outp mp1 0 rppd w=2u l=3.6u m=1 b=0
-xrpb mp1 cp 0 rppd w=2u l=3.6u m=1 b=0
-xsp mp1 fine3 cp 0 sg13_lv_nmos w=20u l=0.13u ng=4 m=1
-xcn cn 0 cap_cmim w=57u l=57u m=1
-xrn outn mn1 0 rppd w=2u l=3.6u m=1 b=0
-xrnb mn1 cn 0 rppd w=2u l=3.6u m=1 b=0
-xsn mn1 fine3 cn 0 sg13_lv_nmos w=20u l=0.13u ng=4 m=1
-
+xcp outp 0 fine1 fine2 fine3 plate_c1
+xcn outn 0 fine1 fine2 fine3 plate_c1
 * AC current probes, open at DC
 vmp outp mp dc 0 ac 0
 vmn outn mn dc 0 ac 0 180

@@ -18,12 +18,13 @@ C {lab_pin.sym} 540 130 0 1 {name=l7 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 540 100 0 1 {name=l8 sig_type=std_logic lab=vdd}
 T {5u/2u at 2.5 uA, so a 4u/2u load carries 2.0 uA.
 l=2u matches the load and keeps its VSD error small.} 460 160 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 100 0 0 {name=M5 l=10u w=1.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 100 0 0 {name=M5 l=10u w=1.2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 960 70 0 1 {name=l9 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 920 100 0 0 {name=l10 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 960 130 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 960 100 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {5 units, 1.79 uA, the pair replica current at fine 15.
+T {4 units, 1.43 uA, below the pair's 2.1 uA per 1/16 at fine 15,
+so vcm sits about 30 mV higher for the NMOS outputs at ss_hot.
 A fixed current keeps vcm off the fine code, so the
 output devices see the same VDS at every fine code.} 880 160 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1360 100 0 0 {name=M6 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -31,8 +32,8 @@ C {lab_pin.sym} 1380 70 0 1 {name=l13 sig_type=std_logic lab=shift}
 C {lab_pin.sym} 1340 100 0 0 {name=l14 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1380 130 0 1 {name=l15 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1380 100 0 1 {name=l16 sig_type=std_logic lab=vdd}
-T {Pair replica, 1/16 of a 16u/1u pair device at 1.79 uA,
-so its VSG is the pair VSG at fine 15.} 1300 160 0 0 0.18 0.18 {}
+T {Pair replica, 1/16 of a 16u/1u pair device at 1.43 uA,
+so its VSG is the pair VSG a little below fine 15.} 1300 160 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1780 100 0 0 {name=M7 l=4u w=4.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1800 70 0 1 {name=l17 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1760 100 0 0 {name=l18 sig_type=std_logic lab=cascode_gate}

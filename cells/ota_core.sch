@@ -21,12 +21,12 @@ C {iopin.sym} -600 -460 0 0 {name=p13 lab=t2}
 C {iopin.sym} -600 -440 0 0 {name=p14 lab=vctl}
 C {iopin.sym} -600 -420 0 0 {name=p15 lab=vctlb}
 C {iopin.sym} -600 -400 0 0 {name=p16 lab=cs}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=Mt l=1u w=192u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=Mt l=1u w=228u ng=38 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -370 0 1 {name=l1 lab=cs}
 C {lab_pin.sym} -20 -400 0 0 {name=l2 lab=vtail}
 C {lab_pin.sym} 20 -430 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 -400 0 1 {name=l4 lab=vdd}
-T {tail: 60 uA at fine 15, wide for a VDS,sat near 0.12 V at ss_hot} 60 -380 0 0 0.15 0.15 {}
+T {tail: 68 uA at fine 15, 38 fingers for a VDS,sat near 0.11 V at ss_cold} 60 -380 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -200 -200 0 0 {name=M1 l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -180 -170 0 1 {name=l5 lab=d1}
 C {lab_pin.sym} -220 -200 0 0 {name=l6 lab=inp}

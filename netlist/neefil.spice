@@ -18,25 +18,41 @@ xgm2 vdd vss vtail v1n v1p outp outn vc2 vc2b en0 en1 en2 en3 en4 en5 ota
 xcm1 vdd vss vbp vcm v1p v1n vc1 vc1b cmfb
 xcm2 vdd vss vbp vcm outp outn vc2 vc2b cmfb
 
-* C1 of 2.5 pF and C2 of 5 pF differential, each plate behind rppd
-* The series resistors put a zero near the code-10 mirror pole (R C near 2 ns at
-* fine 8 to 15). Below fine 8 the pole falls with the tail current, so a second
-* segment is switched in by fine3 and the zero follows it down.
-xc1p c1p vss cap_cmim w=57u l=57u m=1
-xr1p v1p m1p vss rppd w=2u l=3.6u m=1 b=0
-xr1pb m1p c1p vss rppd w=2u l=3.6u m=1 b=0
-xs1p m1p fine3 c1p vss sg13_lv_nmos w=20u l=0.13u ng=4 m=1
-xc1n c1n vss cap_cmim w=57u l=57u m=1
-xr1n v1n m1n vss rppd w=2u l=3.6u m=1 b=0
-xr1nb m1n c1n vss rppd w=2u l=3.6u m=1 b=0
-xs1n m1n fine3 c1n vss sg13_lv_nmos w=20u l=0.13u ng=4 m=1
-xc2p c2p vss cap_cmim w=81u l=81u m=1
-xr2p outp m2p vss rppd w=2u l=1.7u m=1 b=0
-xr2pb m2p c2p vss rppd w=2u l=1.68u m=1 b=0
-xs2p m2p fine3 c2p vss sg13_lv_nmos w=40u l=0.13u ng=8 m=1
-xc2n c2n vss cap_cmim w=81u l=81u m=1
-xr2n outn m2n vss rppd w=2u l=1.7u m=1 b=0
-xr2nb m2n c2n vss rppd w=2u l=1.68u m=1 b=0
-xs2n m2n fine3 c2n vss sg13_lv_nmos w=40u l=0.13u ng=8 m=1
+* C1 of 2.5 pF and C2 of 5 pF differential, each plate behind its series resistor
+xc1p v1p vss fine1 fine2 fine3 plate_c1
+xc1n v1n vss fine1 fine2 fine3 plate_c1
+xc2p outp vss fine1 fine2 fine3 plate_c2
+xc2n outn vss fine1 fine2 fine3 plate_c2
 
 .ends neefil
+
+* Integrating plates
+* The series rppd puts a zero near the code-10 mirror pole, R C near 2 ns at fine 15.
+* The pole falls with the tail current, so three binary segments, each shorted by an
+* NMOS switch on fine1 to fine3, add resistance as the fine code falls and the zero
+* follows the pole down in steps of two fine codes.
+.subckt plate_c1 top vss fine1 fine2 fine3
+* main segment, shortened by the three switches' on resistance
+xr0 top r1 vss rppd w=2u l=2.7u m=1 b=0
+xr1 r1 r2 vss rppd w=2u l=1u m=1 b=0
+xs1 r1 fine1 r2 vss sg13_lv_nmos w=20u l=0.13u ng=4 m=1
+xr2 r2 r3 vss rppd w=2u l=2u m=1 b=0
+xs2 r2 fine2 r3 vss sg13_lv_nmos w=20u l=0.13u ng=4 m=1
+xr3 r3 plate vss rppd w=2u l=4u m=1 b=0
+xs3 r3 fine3 plate vss sg13_lv_nmos w=20u l=0.13u ng=4 m=1
+* 57 um square, 4.9 pF
+xc plate vss cap_cmim w=57u l=57u m=1
+.ends plate_c1
+
+* Twice the capacitance, so half the resistance: 4 um wide resistors, switches twice as wide
+.subckt plate_c2 top vss fine1 fine2 fine3
+xr0 top r1 vss rppd w=4u l=2.5u m=1 b=0
+xr1 r1 r2 vss rppd w=4u l=0.93u m=1 b=0
+xs1 r1 fine1 r2 vss sg13_lv_nmos w=40u l=0.13u ng=8 m=1
+xr2 r2 r3 vss rppd w=4u l=1.87u m=1 b=0
+xs2 r2 fine2 r3 vss sg13_lv_nmos w=40u l=0.13u ng=8 m=1
+xr3 r3 plate vss rppd w=4u l=3.73u m=1 b=0
+xs3 r3 fine3 plate vss sg13_lv_nmos w=40u l=0.13u ng=8 m=1
+* 81 um square, 9.8 pF
+xc plate vss cap_cmim w=81u l=81u m=1
+.ends plate_c2
