@@ -58,6 +58,24 @@ foreach fine 0 15
     destroy
   end
 end
+* inner fine codes of the top band, where the plate resistors switch
+foreach fine 1 2 3 4 5 6 7 8 9 10 11 12 13 14
+  let bits = $fine
+  let bit = bits % 2
+  alter vfine0 dc = $supply * bit
+  let bits = floor(bits / 2)
+  let bit = bits % 2
+  alter vfine1 dc = $supply * bit
+  let bits = floor(bits / 2)
+  let bit = bits % 2
+  alter vfine2 dc = $supply * bit
+  let bits = floor(bits / 2)
+  alter vfine3 dc = $supply * bits
+  ac dec 50 3k 200meg
+  let transfer = v(outp) - v(outn)
+  wrdata ac_c10_f{$fine}.dat transfer
+  destroy
+end
 echo "ac sweeps done"
 .endc
 

@@ -190,6 +190,13 @@ def step_error_pct(cutoffs, ratio=1.618):
     return float(errors[index]), index
 
 
+def fine_steps_pct(cutoffs):
+    """Largest and smallest rise in percent between adjacent fine codes, with their indices."""
+    rises = (step_ratios(cutoffs) - 1.0) * 100.0
+    largest, smallest = int(np.argmax(rises)), int(np.argmin(rises))
+    return float(rises[largest]), largest, float(rises[smallest]), smallest
+
+
 def band_overlap_pct(low, high):
     """Least overlap in percent of adjacent bands, with the lower band's index."""
     low = _vector("low", low, minimum=2)

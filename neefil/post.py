@@ -15,6 +15,7 @@ from neefil.measure import MeasureError
 
 COARSE_CODES = range(11)
 FINE_EDGES = (0, 15)
+FINE_CODES = range(16)
 STEP_RATIO = 1.618
 NOISE_LOW_HZ = 1e3
 SETTLE_TOLERANCE_V = 0.020
@@ -160,6 +161,18 @@ def bench_ac(folder):
     ]
     figures += [(f"fc_c{coarse}_f{fine}_hz", cutoffs[coarse, fine])
                 for coarse in COARSE_CODES for fine in FINE_EDGES]
+
+    # Check the fine steps of the top band, where the series resistors switch
+    for fine in FINE_CODES:
+        if (top, fine) not in cutoffs:
+            path = folder / f"ac_c{top}_f{fine}.dat"
+            freq, response = _ac_response(path)
+            with _about(path):
+                cutoffs[top, fine] = measure.cutoff(freq, response)
+    rise, _, fall, _ = measure.fine_steps_pct([cutoffs[top, fine] for fine in FINE_CODES])
+    figures += [("fine_step_max_pct", rise), ("fine_step_min_pct", fall)]
+    figures += [(f"fc_c{top}_f{fine}_hz", cutoffs[top, fine])
+                for fine in FINE_CODES if fine not in FINE_EDGES]
     return figures, []
 
 

@@ -32,8 +32,9 @@ xc2n outn vss fine1 fine2 fine3 plate_c2
 * NMOS switch on fine1 to fine3, add resistance as the fine code falls and the zero
 * follows the pole down in steps of two fine codes.
 .subckt plate_c1 top vss fine1 fine2 fine3
-* main segment, shortened by the three switches' on resistance
-xr0 top r1 vss rppd w=2u l=2.7u m=1 b=0
+* main segment, short enough that the top cutoff clears 10 MHz at ss_hot; the three
+* switches' on resistance adds to it from fine 14 up
+xr0 top r1 vss rppd w=2u l=2u m=1 b=0
 xr1 r1 r2 vss rppd w=2u l=1u m=1 b=0
 xs1 r1 fine1 r2 vss sg13_lv_nmos w=20u l=0.13u ng=4 m=1
 xr2 r2 r3 vss rppd w=2u l=2u m=1 b=0
@@ -46,7 +47,7 @@ xc plate vss cap_cmim w=57u l=57u m=1
 
 * Twice the capacitance, so half the resistance: 4 um wide resistors, switches twice as wide
 .subckt plate_c2 top vss fine1 fine2 fine3
-xr0 top r1 vss rppd w=4u l=2.5u m=1 b=0
+xr0 top r1 vss rppd w=4u l=1.8u m=1 b=0
 xr1 r1 r2 vss rppd w=4u l=0.93u m=1 b=0
 xs1 r1 fine1 r2 vss sg13_lv_nmos w=40u l=0.13u ng=8 m=1
 xr2 r2 r3 vss rppd w=4u l=1.87u m=1 b=0

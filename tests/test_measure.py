@@ -169,6 +169,18 @@ def test_step_error_other_ratio():
     assert measure.step_error_pct(cutoffs, ratio=2.0) == (pytest.approx(10.0), 1)
 
 
+@pytest.mark.parametrize("ratios, largest, smallest", [
+    ([1.03, 1.07, 1.02, 1.05], (7.0, 1), (2.0, 2)),
+    ([1.05, 1.02, 1.07, 1.03], (7.0, 2), (2.0, 1)),
+    ([1.04, 0.98, 1.21, 1.03], (21.0, 2), (-2.0, 1)),
+])
+def test_fine_steps(ratios, largest, smallest):
+    cutoffs = 6.5e6 * np.cumprod([1.0] + ratios)
+    rise, index, fall, where = measure.fine_steps_pct(cutoffs)
+    assert (rise, index) == (pytest.approx(largest[0], abs=1e-9), largest[1])
+    assert (fall, where) == (pytest.approx(smallest[0], abs=1e-9), smallest[1])
+
+
 @pytest.mark.parametrize("low, high, overlap, worst", [
     ([1.0, 1.6, 2.6, 4.2], [2.1, 3.3, 5.0, 8.0], 19.048, 2),
     ([1.0, 1.9, 2.6, 4.2], [2.1, 3.5, 5.6, 8.0], 10.526, 0),
@@ -347,6 +359,7 @@ CALLS = {
     "step_ratios": (measure.step_ratios, {"cutoffs": np.array([1e5, 1.6e5, 2.6e5])}),
     "step_error_pct": (measure.step_error_pct,
                        {"cutoffs": np.array([1e5, 1.6e5, 2.6e5]), "ratio": 1.618}),
+    "fine_steps_pct": (measure.fine_steps_pct, {"cutoffs": np.array([6e6, 6.3e6, 6.7e6])}),
     "band_overlap_pct": (measure.band_overlap_pct,
                          {"low": np.array([1.0, 1.6, 2.6]), "high": np.array([2.1, 3.4, 5.5])}),
     "harmonics": (measure.harmonics,

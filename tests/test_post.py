@@ -20,6 +20,7 @@ FIGURE_LINE = re.compile(r"([a-z0-9_]+) = (-?[0-9.]+(?:e[-+][0-9]+)?)")
 TOLERANCES = [
     (r"fc_.*|fc_low_khz|fc_high_mhz", "relative", 1e-3),
     (r"overlap_min_pct", "absolute", 0.1),
+    (r"fine_step_m(ax|in)_pct", "absolute", 0.15),
     (r"step_err.*", "absolute", 0.15),
     (r"step_worst", "absolute", 0.0),
     (r"gain_.*_db", "absolute", 1e-3),

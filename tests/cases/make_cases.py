@@ -115,6 +115,18 @@ def make_ac(folder):
     ]
     figures += [(f"fc_c{coarse}_f{fine}_hz", cutoffs[coarse, fine])
                 for coarse in range(11) for fine in (0, 15)]
+
+    # Write the inner fine codes of the top band, with a jump at 8 and a dip at 11
+    bumps = {8: 0.08, 11: -0.05}
+    edge_low, edge_high = cutoffs[10, 0], cutoffs[10, 15]
+    for fine in range(1, 15):
+        natural = edge_low * (edge_high / edge_low) ** (fine / 15.0) * (1.0 + bumps.get(fine, 0.0))
+        write_ac(folder / f"ac_c10_f{fine}.dat", natural, 1.0 / math.sqrt(2.0), 1.0)
+        cutoffs[10, fine] = exact_cutoff(natural, 1.0 / math.sqrt(2.0))
+    top = np.array([cutoffs[10, fine] for fine in range(16)])
+    rises = (top[1:] / top[:-1] - 1.0) * 100.0
+    figures += [("fine_step_max_pct", float(rises.max())), ("fine_step_min_pct", float(rises.min()))]
+    figures += [(f"fc_c10_f{fine}_hz", cutoffs[10, fine]) for fine in range(1, 15)]
     write_figures(folder / "expected.txt", figures)
 
 
