@@ -3,7 +3,7 @@
 PDK_ROOT ?= /opt/pdk
 BUILD := build
 NETLIST := $(BUILD)/netlist
-CELLS := ota_core mirror_array cmfb fine_dac bias
+CELLS := ota_core mirror_array cmfb cmfb_v1 fine_dac bias
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 BENCH ?= ac

@@ -10,7 +10,7 @@ xgm1 vdd 0 vtail inp inn v1p v1n vc1 vc1b en0 en1 en2 en3 en4 en5 ota_input
 xgm3 vdd 0 vtail v1p v1n v1p v1n vc1 vc1b en0 en1 en2 en3 en4 en5 ota
 xgm4 vdd 0 vtail outp outn v1p v1n vc1 vc1b en0 en1 en2 en3 en4 en5 ota
 xgm2 vdd 0 vtail v1n v1p outp outn vc2 vc2b en0 en1 en2 en3 en4 en5 ota
-xcm1 vdd 0 vbp vcm s1p s1n vc1 vc1b cmfb
+xcm1 vdd 0 vbp vcm s1p s1n vc1 vc1b cmfb_v1
 xcm2 vdd 0 vbp vcm s2p s2n vc2 vc2b cmfb
 xc1p v1p 0 fine1 fine2 fine3 plate_c1
 xc1n v1n 0 fine1 fine2 fine3 plate_c1

@@ -183,5 +183,8 @@ Common-mode loop at v1, ff_cold
 
 Node v1 carries three OTAs on C1, and node v2 one OTA on C2, so the v1 loop
 crosses over about four times higher. At ff_cold, code 10, fine 15, the v1 loop
-crossed at 41 MHz with 43.7 degrees of margin (``cmfb`` bench, schematic). A
-``cmfb`` cell sized for the v1 load, with about half the gain, is the planned fix.
+crossed at 41 MHz with 43.7 degrees of margin, and at 44.0 degrees once the plates'
+main resistor was shortened (``cmfb`` bench, schematic). Node v1 now has its own
+cell, ``cmfb_v1``, whose lag resistors are 70 um against 110 um. The gain above
+the lag zero falls to about 2.3 while the DC gain and the output pole stay, and
+the worst margin over the corners rose to 52.4 degrees (ff_cold).

@@ -3,8 +3,11 @@ Design review
 
 The plan was reviewed before any design work, and each finding below was worked
 into the plan. The table gives the failing case, its severity, the fix and the
-bench, row or test of this project that covers it. A second set of cases was read
-against the plan later, and its entries follow the first table.
+bench, row or test of this project that covers it. The circuit as built departs
+from the plan in several places, and each set of departures was reviewed the same
+way by a reviewer who had only the specification, the plan and the list of
+changes. Those findings follow the first table, and then two cases that were read
+against the plan later.
 
 Findings on the plan
 --------------------
@@ -72,8 +75,8 @@ Findings on the plan
        the code.
      - medium
      - Each trim branch is limited by a device on the array's gate line.
-     - Row ``startup`` at code 0. Recovery from preset outputs is a make target
-       (``make presets``).
+     - Row ``startup`` at code 0. Recovery from outputs preset at ``vss`` and at
+       ``vdd`` is recorded by ``make presets`` over 1 ms at code 0.
    * - R9
      - A start-up time taken against the trace's own last sample passes a slow
        crawl and a settled offset.
@@ -89,3 +92,190 @@ Findings on the plan
      - Merged parallel fingers in the extracted netlist.
      - Open. The mirror array is not drawn yet, and the item stands in
        ``signoff/pending``.
+
+Findings on the first changes
+-----------------------------
+
+The changes reviewed were the steering-pair trim with a wideband ``cmfb``, the
+limiter split over both gate lines, the feed cascode on the pair's common source,
+1:2 PMOS mirrors with a half-unit feed, ``vcm`` from a fixed-current replica, the
+wide tail, the minimum width of the gate switches, the source switches and the
+fixed series resistors. The reviewer worked by hand, with assumed kit values, and
+simulated nothing. The last column gives what the project ran against each case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - N1
+     - Code 0, fine 0, ss_cold: a 3 sigma draw with a strong source path needs a
+       negative trim, so the trim sits at zero and the output common mode rises.
+     - high
+     - None needed on this kit. At code 0, fine 0 the trim lines stayed at least
+       480 mV from either rail and the common mode within 6.1 mV of ``vcm`` in 30
+       samples at each of ff_cold, ff_hot and ss_cold (``trim`` bench, schematic).
+       Thirty samples do not reach the 3 sigma tail the case describes.
+     - Rows ``trim_common_mode`` and ``trim_margin`` (30 samples at ff_cold,
+       ff_hot and ss_cold) and ``trim_margin_typical``.
+   * - N2
+     - The top cutoff at ss_hot comes out between 10.0 and 10.6 MHz, with the
+       tail in its knee.
+     - high
+     - The tail kept 95 mV over its saturation voltage at ss_hot, and the cutoff
+       was 9.25 MHz, limited by the NMOS outputs' headroom and the series
+       resistors. The DAC base went to 5 units with a 38-finger tail, ``vcm``
+       rose by about 30 mV and the plates' main resistor was shortened.
+     - Row ``cutoff_high`` at ss_hot.
+   * - N3
+     - A fixed series resistor cannot match the mirror pole at both fine ends, and
+       the top band's overlap and peaking suffer at fine 0.
+     - medium
+     - Three binary resistor segments, switched by fine1 to fine3, follow the pole.
+     - Rows ``butterworth``, ``band_overlap``, ``coarse_step_fine_edges``,
+       ``coarse_step_fine_top`` and ``fine_step_top``.
+   * - N4
+     - A model with one mirror pole per corner is about 15 % off at code 10,
+       fine 0.
+     - medium
+     - Not built yet. The model takes the mirror pole and the series resistance
+       at each fine code.
+     - Row ``model_agreement`` (pending).
+   * - N5
+     - The 1:2 mirror and the steering pairs raise the noise to about 150 uV.
+     - medium
+     - The measured figure is 220 uV. The attempts and the analysis are in the
+       design notes.
+     - Row ``noise`` (pending).
+   * - N6
+     - At ss_cold no level of ``vctl`` suits both the limiters and the sense
+       pairs unless the PMOS threshold exceeds the NMOS one by 60 mV.
+     - medium
+     - None needed on this kit. At ss_cold the trim lines sat at least 480 mV
+       from either rail with the common mode within 3.1 mV (``cmfb`` bench,
+       schematic).
+     - The ``cmfb`` bench's ``vctl_margin`` prints, rows ``trim_margin`` and
+       ``cmfb_stability``.
+   * - N7
+     - The loop crosses over anywhere from 15 kHz to 25 MHz, so middle codes may
+       sit in the lag network's phase dip, and v1 at code 10 has 30 to 40
+       degrees.
+     - medium
+     - Node v1 has its own ``cmfb_v1`` of lower gain, and the worst loop kept 52
+       degrees (ff_cold). The middle codes are not simulated yet.
+     - Row ``cmfb_stability`` at the two code ends. The middle codes stand in the
+       pending list.
+   * - N8
+     - From outputs preset at ``vdd``, recovery at code 0 takes about 0.41 ms,
+       beyond the 300 us start-up run.
+     - low
+     - Recorded, not claimed. Recovery at tt took 123 us from ``vdd`` and 46 us
+       from ``vss``.
+     - ``make presets``, 1 ms at code 0 at every corner.
+   * - N9
+     - Devices on the gate lines without a source device see a different ratio
+       at code 10.
+     - low
+     - Already handled. Every device on a gate line (feed, sink, standing sink,
+       limiter) sits on its own always-on source device of 2 um a finger.
+     - The ``ota`` bench's ``fine_span`` and the row ``coarse_step``.
+
+Findings on the second changes
+------------------------------
+
+The second set was the input OTA's extra tail fingers, the switched series
+resistor, the DAC base of 5 units and a proposed ``cmfb`` of lower gain for node v1.
+The reviewer worked by hand and simulated nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - P1
+     - At code 0 the half-unit feed sees 0.4 V more drain voltage than the sink,
+       so with DIBL the trim falls to zero and the common mode sits 27 to 42 mV
+       high.
+     - high
+     - Not seen in simulation. At code 0, fine 0 the common mode stayed within
+       6.1 mV of ``vcm`` in every sample at three corners, and start-up settled
+       at every corner.
+     - Rows ``trim_common_mode``, ``trim_margin`` and ``startup``.
+   * - P2
+     - With the DAC change alone the top cutoff at ss_hot reaches at most
+       9.9 MHz.
+     - high
+     - Confirmed: 9.74 MHz after the DAC change (``ac`` bench, schematic). The
+       plates' main resistor was then shortened.
+     - Row ``cutoff_high`` at ss_hot.
+   * - P3
+     - The fine span stays below 2.0 at ff_cold, and the bottom cutoff at ff_cold
+       above 100 kHz.
+     - medium
+     - Confirmed: 1.95 and 105 kHz. Both stay open, with the attempts in the
+       design notes.
+     - Rows ``fine_span`` and ``cutoff_low`` at ff_cold (pending).
+   * - P4
+     - One switched segment at fine 8 makes the code-10 cutoff jump about 20 %
+       between fine 7 and 8, a gap that no band covers.
+     - medium
+     - Confirmed: 9.20 MHz to 11.15 MHz at tt. The resistor is now three binary
+       segments, and the largest step is 8 %.
+     - Rows ``fine_step_top`` and ``fine_monotonic_top``, from all 16 fine codes
+       of the top band.
+   * - P5
+     - The code-0 gain at ss_cold, fine 15 falls to about -0.48 dB.
+     - medium
+     - The input OTA's excess was raised to 5 fingers. The bottom gain is within
+       0.45 dB at every corner in the ``ac`` bench.
+     - Row ``gain_bottom`` at every corner.
+   * - P6
+     - The input OTA no longer matches the other three, and a model of four equal
+       OTAs reads 0.45 dB low.
+     - low
+     - The four OTAs are the same cell. The input OTA's extra tail fingers sit
+       beside it in the OTA netlist, and the model must carry the same ratio.
+     - Row ``model_agreement`` (pending).
+
+The review found the lower-gain ``cmfb`` for v1 sound in principle, provided that
+its second pole does not move. It was built as ``cmfb_v1``, whose lag resistors are
+70 um long against 110 um, so the gain falls above the lag zero while the DC gain
+and the output pole stay. The v1 loop then kept at least 52 degrees at every
+corner, against 44 degrees at ff_cold before (``cmfb`` bench, schematic).
+
+Cases read against the plan later
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - L1
+     - No bench tests the trim range under mismatch at code 0, fine 0. With weak
+       inversion mismatch growing at the cold end, a few per cent of filters
+       could need a negative trim current, and every row would still pass.
+     - high
+     - A mismatch run of 30 fixed seeds at code 0, fine 0 at ff_cold, ff_hot and
+       ss_cold, held to 20 mV of common-mode error and 100 mV of trim margin.
+     - Rows ``trim_common_mode`` and ``trim_margin`` (``trim`` bench).
+   * - L2
+     - A fixed series resistor cannot cancel a mirror pole that moves with the
+       fine code, so the coarse steps near the top grow at fine 0 while the
+       ``steps`` row sees only fine 8.
+     - medium
+     - Three binary resistor segments switched by the fine code, and the coarse
+       steps checked at fine 0 and 15 as well.
+     - Rows ``coarse_step_fine_edges`` and ``coarse_step_fine_top``.

@@ -15,7 +15,7 @@ xgm4 vdd vss vtail outp outn v1p v1n vc1 vc1b en0 en1 en2 en3 en4 en5 ota
 xgm2 vdd vss vtail v1n v1p outp outn vc2 vc2b en0 en1 en2 en3 en4 en5 ota
 
 * one common-mode loop per node
-xcm1 vdd vss vbp vcm v1p v1n vc1 vc1b cmfb
+xcm1 vdd vss vbp vcm v1p v1n vc1 vc1b cmfb_v1
 xcm2 vdd vss vbp vcm outp outn vc2 vc2b cmfb
 
 * C1 of 2.5 pF and C2 of 5 pF differential, each plate behind its series resistor
@@ -32,8 +32,8 @@ xc2n outn vss fine1 fine2 fine3 plate_c2
 * NMOS switch on fine1 to fine3, add resistance as the fine code falls and the zero
 * follows the pole down in steps of two fine codes.
 .subckt plate_c1 top vss fine1 fine2 fine3
-* main segment, short enough that the top cutoff clears 10 MHz at ss_hot; the three
-* switches' on resistance adds to it from fine 14 up
+* main segment, short enough that the top cutoff clears 10 MHz at ss_hot; each closed
+* switch leaves its on resistance in place of its segment
 xr0 top r1 vss rppd w=2u l=2u m=1 b=0
 xr1 r1 r2 vss rppd w=2u l=1u m=1 b=0
 xs1 r1 fine1 r2 vss sg13_lv_nmos w=20u l=0.13u ng=4 m=1

@@ -1,0 +1,120 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Common-mode feedback for node v1} -440 -560 0 0 0.4 0.4 {}
+C {iopin.sym} -400 -480 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -400 -460 0 0 {name=p2 lab=vss}
+C {ipin.sym} -400 -440 0 0 {name=p3 lab=vbp}
+C {ipin.sym} -400 -420 0 0 {name=p4 lab=vcm}
+C {ipin.sym} -400 -400 0 0 {name=p5 lab=outp}
+C {ipin.sym} -400 -380 0 0 {name=p6 lab=outn}
+C {opin.sym} -400 -360 0 0 {name=p7 lab=vctl}
+C {opin.sym} -400 -340 0 0 {name=p8 lab=vctlb}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=Mtp l=2u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -330 0 1 {name=l1 lab=vdd}
+C {lab_pin.sym} -20 -300 0 0 {name=l2 lab=vbp}
+C {lab_pin.sym} 20 -270 0 1 {name=l3 lab=tail_p}
+C {lab_pin.sym} 20 -300 0 1 {name=l4 lab=vdd}
+T {Three fingers of the 2 uA vbp unit give 6 uA.
+Both tails draw the 12 uA budget at 1.2 V
+(12.1 uA at 1.32 V).} 70 -340 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -300 0 0 {name=Mtn l=2u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 -330 0 1 {name=l5 lab=vdd}
+C {lab_pin.sym} 380 -300 0 0 {name=l6 lab=vbp}
+C {lab_pin.sym} 420 -270 0 1 {name=l7 lab=tail_n}
+C {lab_pin.sym} 420 -300 0 1 {name=l8 lab=vdd}
+T {Same as Mtp, for the outn pair.} 470 -320 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 -150 0 0 {name=M1 l=0.5u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -80 -180 0 1 {name=l9 lab=tail_p}
+C {lab_pin.sym} -120 -150 0 0 {name=l10 lab=outp}
+C {lab_pin.sym} -80 -120 0 1 {name=l11 lab=vctl}
+C {lab_pin.sym} -80 -150 0 1 {name=l12 lab=vdd}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -150 0 0 {name=M2 l=0.5u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 -180 0 1 {name=l13 lab=tail_p}
+C {lab_pin.sym} 80 -150 0 0 {name=l14 lab=vcm}
+C {lab_pin.sym} 120 -120 0 1 {name=l15 lab=vctlb}
+C {lab_pin.sym} 120 -150 0 1 {name=l16 lab=vdd}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -150 0 0 {name=M3 l=0.5u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 -180 0 1 {name=l17 lab=tail_n}
+C {lab_pin.sym} 280 -150 0 0 {name=l18 lab=outn}
+C {lab_pin.sym} 320 -120 0 1 {name=l19 lab=vctl}
+C {lab_pin.sym} 320 -150 0 1 {name=l20 lab=vdd}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -150 0 0 {name=M4 l=0.5u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 -180 0 1 {name=l21 lab=tail_n}
+C {lab_pin.sym} 480 -150 0 0 {name=l22 lab=vcm}
+C {lab_pin.sym} 520 -120 0 1 {name=l23 lab=vctlb}
+C {lab_pin.sym} 520 -150 0 1 {name=l24 lab=vdd}
+T {M1 to M4 run at 3 uA in weak to moderate inversion
+(gm 47 to 65 uS over the corners). The wells sit at vdd,
+so body effect raises VSG and the drains keep 0.13 V
+of VSD with vctl at 0.67 V (ss_hot, code 10).
+6 um x 0.5 um keeps the drain load on vctl small.} 600 -200 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 150 0 0 {name=Mla l=5.25u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -80 120 0 1 {name=l25 lab=vctl}
+C {lab_pin.sym} -120 150 0 0 {name=l26 lab=sense_cm}
+C {lab_pin.sym} -80 180 0 1 {name=l27 lab=vss}
+C {lab_pin.sym} -80 150 0 1 {name=l28 lab=vss}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 150 0 0 {name=Mlb l=5.25u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 120 0 1 {name=l29 lab=vctlb}
+C {lab_pin.sym} 80 150 0 0 {name=l30 lab=sense_cm}
+C {lab_pin.sym} 120 180 0 1 {name=l31 lab=vss}
+C {lab_pin.sym} 120 150 0 1 {name=l32 lab=vss}
+T {Long loads (W/L 0.29) set the vctl level one Vov
+above the steering pair VGS, so the pair tail t stays
+56 mV or more above the limiter VDS,sat at code 10
+and the level follows the NMOS corners. Gates on
+sense_cm make them diodes for common mode only.
+At 7.9 um2 the inner common-mode loop keeps 65 degrees.} -240 230 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/rppd.sym} 300 50 0 0 {name=Ra w=0.5u l=250u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 300 20 0 1 {name=l33 lab=vctl}
+C {lab_pin.sym} 300 80 0 1 {name=l34 lab=sense_cm}
+
+C {sg13g2_pr/rppd.sym} 400 50 0 0 {name=Rb w=0.5u l=250u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 400 20 0 1 {name=l35 lab=vctlb}
+C {lab_pin.sym} 400 80 0 1 {name=l36 lab=sense_cm}
+T {About 130 kOhm each. They set the DC gain
+from output common mode to vctl - vctlb at 7 to 11.
+No DC current flows in them, so they add no offset.} 250 230 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/rppd.sym} 600 50 0 0 {name=R2a w=0.5u l=70u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 600 20 0 1 {name=l37 lab=vctl}
+C {lab_pin.sym} 600 80 0 1 {name=l38 lab=lag_a}
+
+C {sg13g2_pr/cap_cmim.sym} 600 150 0 0 {name=Ca model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
+C {lab_pin.sym} 600 120 0 1 {name=l39 lab=lag_a}
+C {lab_pin.sym} 600 180 0 1 {name=l40 lab=sense_cm}
+
+C {sg13g2_pr/rppd.sym} 800 50 0 0 {name=R2b w=0.5u l=70u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 20 0 1 {name=l41 lab=vctlb}
+C {lab_pin.sym} 800 80 0 1 {name=l42 lab=lag_b}
+
+C {sg13g2_pr/cap_cmim.sym} 800 150 0 0 {name=Cb model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
+C {lab_pin.sym} 800 120 0 1 {name=l43 lab=lag_b}
+C {lab_pin.sym} 800 180 0 1 {name=l44 lab=sense_cm}
+T {Lag network. About 36 kOhm and 1 pF per side
+cut the gain to about 2.3 at 10 MHz. Node v1 carries
+three OTAs on C1, so its loop crosses over about four
+times higher than v2's, and the lower gain keeps 52
+degrees at ff_cold, code 10. The DC gain stays at 7 to 11.} 560 230 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/cap_cpara.sym} 1000 50 0 0 {name=Cwa model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1000 20 0 1 {name=l45 lab=vctl}
+C {lab_pin.sym} 1000 80 0 1 {name=l46 lab=vss}
+
+C {sg13g2_pr/cap_cpara.sym} 1100 50 0 0 {name=Cwb model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1100 20 0 1 {name=l47 lab=vctlb}
+C {lab_pin.sym} 1100 80 0 1 {name=l48 lab=vss}
+T {Wire estimate to the
+trim branches.} 960 110 0 0 0.2 0.2 {}
