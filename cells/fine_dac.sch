@@ -18,12 +18,14 @@ C {lab_pin.sym} 540 130 0 1 {name=l5 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 100 0 1 {name=l6 sig_type=std_logic lab=vss}
 T {Diode, 28 unit fingers of 0.3u/10u at 0.357 uA each.
 Long L holds the drain-voltage error near 3 percent.} 460 160 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 940 100 0 0 {name=M2 l=10u w=1.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 940 100 0 0 {name=M2 l=10u w=1.28u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 960 70 0 1 {name=l7 sig_type=std_logic lab=base}
 C {lab_pin.sym} 920 100 0 0 {name=l8 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 960 130 0 1 {name=l9 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 960 100 0 1 {name=l10 sig_type=std_logic lab=vss}
-T {Base of 5 units, so fine 15 carries 4 times fine 0.} 880 160 0 0 0.18 0.18 {}
+T {Base of 4.27 units in five narrow fingers, so fine 15 carries
+4.5 times fine 0 and the bottom cutoff stays under 100 kHz
+at ff_cold with HD3 at fine 0 still 1 dB inside -40 dBc.} 880 160 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1360 100 0 0 {name=M3 l=0.5u w=5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1380 70 0 1 {name=l11 sig_type=std_logic lab=vtail}
 C {lab_pin.sym} 1340 100 0 0 {name=l12 sig_type=std_logic lab=vdd}
@@ -36,7 +38,7 @@ C {lab_pin.sym} 1760 100 0 0 {name=l16 sig_type=std_logic lab=vtail}
 C {lab_pin.sym} 1800 130 0 1 {name=l17 sig_type=std_logic lab=vtail}
 C {lab_pin.sym} 1800 100 0 1 {name=l18 sig_type=std_logic lab=vdd}
 T {Four 6u/1u tail fingers, so each 38-finger tail mirrors it 9.5:1
-and carries (5 + fine) x 3.39 uA.} 1720 160 0 0 0.18 0.18 {}
+and carries (4.27 + fine) x 3.39 uA.} 1720 160 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 460 0 0 {name=M5 l=10u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 430 0 1 {name=l19 sig_type=std_logic lab=bit0}
 C {lab_pin.sym} 80 460 0 0 {name=l20 sig_type=std_logic lab=vbn}
