@@ -12,10 +12,10 @@ xgm4 vdd 0 vtail outp outn v1p v1n vc1 vc1b en0 en1 en2 en3 en4 en5 ota
 xgm2 vdd 0 vtail v1n v1p outp outn vc2 vc2b en0 en1 en2 en3 en4 en5 ota
 xcm1 vdd 0 vbp vcm s1p s1n vc1 vc1b cmfb_v1
 xcm2 vdd 0 vbp vcm s2p s2n vc2 vc2b cmfb
-xc1p v1p 0 fine1 fine2 fine3 plate_c1
-xc1n v1n 0 fine1 fine2 fine3 plate_c1
-xc2p outp 0 fine1 fine2 fine3 plate_c2
-xc2n outn 0 fine1 fine2 fine3 plate_c2
+xc1p v1p 0 fine0 fine1 fine2 fine3 plate_c1
+xc1n v1n 0 fine0 fine1 fine2 fine3 plate_c1
+xc2p outp 0 fine0 fine1 fine2 fine3 plate_c2
+xc2n outn 0 fine0 fine1 fine2 fine3 plate_c2
 
 * start the operating point with the filter nodes near vcm
 .nodeset v(outp)=0.35 v(outn)=0.35 v(v1p)=0.35 v(v1n)=0.35

@@ -19,41 +19,46 @@ xcm1 vdd vss vbp vcm v1p v1n vc1 vc1b cmfb_v1
 xcm2 vdd vss vbp vcm outp outn vc2 vc2b cmfb
 
 * C1 of 2.5 pF and C2 of 5 pF differential, each plate behind its series resistor
-xc1p v1p vss fine1 fine2 fine3 plate_c1
-xc1n v1n vss fine1 fine2 fine3 plate_c1
-xc2p outp vss fine1 fine2 fine3 plate_c2
-xc2n outn vss fine1 fine2 fine3 plate_c2
+xc1p v1p vss fine0 fine1 fine2 fine3 plate_c1
+xc1n v1n vss fine0 fine1 fine2 fine3 plate_c1
+xc2p outp vss fine0 fine1 fine2 fine3 plate_c2
+xc2n outn vss fine0 fine1 fine2 fine3 plate_c2
 
 .ends neefil
 
 * Integrating plates
 * The series rppd puts a zero near the code-10 mirror pole, R C near 2 ns at fine 15.
-* The pole falls with the tail current, so three binary segments, each shorted by an
-* NMOS switch on fine1 to fine3, add resistance as the fine code falls and the zero
-* follows the pole down in steps of two fine codes.
-.subckt plate_c1 top vss fine1 fine2 fine3
+* The pole falls with the tail current, so four binary segments, each shorted by an
+* NMOS switch on its fine bit, add resistance in equal steps as the fine code falls,
+* and the zero follows the pole down.
+.subckt plate_c1 top vss fine0 fine1 fine2 fine3
 * main segment, short enough that the top cutoff clears 10 MHz at ss_hot; each closed
 * switch leaves its on resistance in place of its segment
-xr0 top r1 vss rppd w=2u l=2u m=1 b=0
-xr1 r1 r2 vss rppd w=2u l=1u m=1 b=0
-xs1 r1 fine1 r2 vss sg13_lv_nmos w=20u l=0.13u ng=4 m=1
-xr2 r2 r3 vss rppd w=2u l=2u m=1 b=0
-xs2 r2 fine2 r3 vss sg13_lv_nmos w=20u l=0.13u ng=4 m=1
-xr3 r3 plate vss rppd w=2u l=4u m=1 b=0
-xs3 r3 fine3 plate vss sg13_lv_nmos w=20u l=0.13u ng=4 m=1
+xr0 top r1 vss rppd w=2u l=1.25u m=1 b=0
+xr1 r1 r2 vss rppd w=2u l=0.55u m=1 b=0
+xs1 r1 fine0 r2 vss sg13_lv_nmos w=20u l=0.13u ng=4 m=1
+xr2 r2 r3 vss rppd w=2u l=1.1u m=1 b=0
+xs2 r2 fine1 r3 vss sg13_lv_nmos w=20u l=0.13u ng=4 m=1
+xr3 r3 r4 vss rppd w=2u l=2.2u m=1 b=0
+xs3 r3 fine2 r4 vss sg13_lv_nmos w=20u l=0.13u ng=4 m=1
+xr4 r4 plate vss rppd w=2u l=4.4u m=1 b=0
+xs4 r4 fine3 plate vss sg13_lv_nmos w=20u l=0.13u ng=4 m=1
 * 57 um square, 4.9 pF
 xc plate vss cap_cmim w=57u l=57u m=1
 .ends plate_c1
 
-* Twice the capacitance, so half the resistance: 4 um wide resistors, switches twice as wide
-.subckt plate_c2 top vss fine1 fine2 fine3
-xr0 top r1 vss rppd w=4u l=1.8u m=1 b=0
-xr1 r1 r2 vss rppd w=4u l=0.93u m=1 b=0
-xs1 r1 fine1 r2 vss sg13_lv_nmos w=40u l=0.13u ng=8 m=1
-xr2 r2 r3 vss rppd w=4u l=1.87u m=1 b=0
-xs2 r2 fine2 r3 vss sg13_lv_nmos w=40u l=0.13u ng=8 m=1
-xr3 r3 plate vss rppd w=4u l=3.73u m=1 b=0
-xs3 r3 fine3 plate vss sg13_lv_nmos w=40u l=0.13u ng=8 m=1
+* Twice the capacitance, so half the resistance: 4 um wide resistors, switches twice as
+* wide; the smallest segment is held at the kit's 0.5 um minimum length
+.subckt plate_c2 top vss fine0 fine1 fine2 fine3
+xr0 top r1 vss rppd w=4u l=1.05u m=1 b=0
+xr1 r1 r2 vss rppd w=4u l=0.51u m=1 b=0
+xs1 r1 fine0 r2 vss sg13_lv_nmos w=40u l=0.13u ng=8 m=1
+xr2 r2 r3 vss rppd w=4u l=1.03u m=1 b=0
+xs2 r2 fine1 r3 vss sg13_lv_nmos w=40u l=0.13u ng=8 m=1
+xr3 r3 r4 vss rppd w=4u l=2.05u m=1 b=0
+xs3 r3 fine2 r4 vss sg13_lv_nmos w=40u l=0.13u ng=8 m=1
+xr4 r4 plate vss rppd w=4u l=4.11u m=1 b=0
+xs4 r4 fine3 plate vss sg13_lv_nmos w=40u l=0.13u ng=8 m=1
 * 81 um square, 9.8 pF
 xc plate vss cap_cmim w=81u l=81u m=1
 .ends plate_c2
