@@ -9,13 +9,23 @@ PYTHON ?= python3
 BENCH ?= ac
 CORNER ?= tt
 
-.PHONY: all netlist test sim presets signoff clean
+.PHONY: all generate netlist test sim presets signoff clean
 
 all: netlist
 
 # Regenerate the mirror array schematic from its script
 cells/mirror_array.sch cells/mirror_array.sym: cells/mirror_array.py cells/xschem_text.py
 	cd cells && $(PYTHON) mirror_array.py
+
+# Regenerate the fine DAC and bias schematics from their script
+cells/fine_dac.sch cells/fine_dac.sym cells/bias.sch cells/bias.sym: cells/bias_cells.py
+	cd cells && $(PYTHON) bias_cells.py
+
+# Regenerate every generated file, schematics and test cases
+generate:
+	cd cells && $(PYTHON) mirror_array.py
+	cd cells && $(PYTHON) bias_cells.py
+	cd tests/cases && $(PYTHON) make_cases.py
 
 # Netlist each leaf cell with xschem
 netlist: $(CELLS:%=$(NETLIST)/%.spice)

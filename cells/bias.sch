@@ -23,7 +23,7 @@ C {lab_pin.sym} 960 70 0 1 {name=l9 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 920 100 0 0 {name=l10 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 960 130 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 960 100 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {4 units, 1.43 uA, below the pair's 2.1 uA per 1/16 at fine 15,
+T {4 units, 1.43 uA, below the pair's 2.0 uA per 1/16 at fine 15,
 so vcm sits about 30 mV higher for the NMOS outputs at ss_hot.
 A fixed current keeps vcm off the fine code, so the
 output devices see the same VDS at every fine code.} 880 160 0 0 0.18 0.18 {}

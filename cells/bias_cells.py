@@ -146,7 +146,7 @@ BIAS = [
     ("pmos", "M2", nmos("5u", "2u", 1), {"s": "vdd", "g": "vbp", "d": "vbp", "b": "vdd"},
      "5u/2u at 2.5 uA, so a 4u/2u load carries 2.0 uA.\nl=2u matches the load and keeps its VSD error small."),
     ("nmos", "M5", nmos("1.2u", "10u", 4), {"d": "vcm", "g": "vbn", "s": "vss", "b": "vss"},
-     "4 units, 1.43 uA, below the pair's 2.1 uA per 1/16 at fine 15,\nso vcm sits about 30 mV higher for the NMOS outputs at ss_hot.\nA fixed current keeps vcm off the fine code, so the\noutput devices see the same VDS at every fine code."),
+     "4 units, 1.43 uA, below the pair's 2.0 uA per 1/16 at fine 15,\nso vcm sits about 30 mV higher for the NMOS outputs at ss_hot.\nA fixed current keeps vcm off the fine code, so the\noutput devices see the same VDS at every fine code."),
     ("pmos", "M6", nmos("1u", "1u", 1), {"s": "shift", "g": "vcm", "d": "vcm", "b": "vdd"},
      "Pair replica, 1/16 of a 16u/1u pair device at 1.43 uA,\nso its VSG is the pair VSG a little below fine 15."),
     ("pmos", "M7", nmos("4.7u", "4u", 1), {"s": "vdd", "g": "cascode_gate", "d": "shift", "b": "vdd"},

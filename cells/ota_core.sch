@@ -26,7 +26,7 @@ C {lab_pin.sym} 20 -370 0 1 {name=l1 lab=cs}
 C {lab_pin.sym} -20 -400 0 0 {name=l2 lab=vtail}
 C {lab_pin.sym} 20 -430 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 20 -400 0 1 {name=l4 lab=vdd}
-T {tail: 68 uA at fine 15, 38 fingers for a VDS,sat near 0.11 V at ss_cold} 60 -380 0 0 0.15 0.15 {}
+T {tail: 65 uA at fine 15, 38 fingers for a VDS,sat near 0.11 V at ss_cold} 60 -380 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -200 -200 0 0 {name=M1 l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -180 -170 0 1 {name=l5 lab=d1}
 C {lab_pin.sym} -220 -200 0 0 {name=l6 lab=inp}

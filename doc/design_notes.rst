@@ -83,7 +83,8 @@ Power
 With 1:1 PMOS mirrors the filter drew 1.27 mW at code 10, fine 15 (``power``
 bench, schematic, tt), over the 1.2 mW limit, mainly because the steering pair
 dumps the unused share of each limiter. The PMOS mirrors are now 1:2 with a
-half-unit feed, and the limiter is 0.4 unit. The same bench gave 1.01 mW.
+half-unit feed, and the limiter is 0.4 unit. The same bench gave 1.01 mW, and
+1.12 mW once the tail and the DAC were resized for the tuning range.
 
 Operating point time
 --------------------
@@ -114,11 +115,18 @@ The series resistors put their zero on the code-10 mirror pole at fine 15. At
 fine 0 the diode current is 3.5 times lower, the pole falls, and the fixed zero
 no longer cancels it. The cutoff at code 10, fine 0 rose, the coarse step from
 code 9 to code 10 grew to 1.69, and the overlap of bands 9 and 10 fell to 1.6 %
-(``ac`` bench, schematic, tt). Each plate resistor is now two segments of equal
-length, and an NMOS switch driven by ``fine3`` shorts the second one from fine 8
-up. The first segment was shortened from 4.5 um to 3.6 um (C1) and from 2.1 um
-to 1.7 um (C2) to take up the switch resistance. The same bench gave an overlap
-of 10.2 %, a peak of 0.03 dB and step errors of 3.2 % and 3.9 % at fine 0 and 15.
+(``ac`` bench, schematic, tt). Attempts:
+
+1. A second segment of the same length, shorted by an NMOS switch on ``fine3``,
+   gave an overlap of 10.2 %. A sweep of all 16 fine codes at code 10 then showed
+   the cutoff jumping from 9.20 MHz to 11.15 MHz between fine 7 and 8, a gap that
+   no band covers.
+2. Three binary segments on ``fine1`` to ``fine3`` kept the largest step at
+   7.2 % (tt), but the alternate steps carried the resistor's share.
+3. Four binary segments on every fine bit now make the resistance fall in equal
+   steps. The ``ac`` bench gave overlaps of 18.5 % or more and a peak of at most
+   0.45 dB (ff_hot) over the corners (schematic).
+
 
 Passband gain at code 0
 -----------------------
@@ -128,38 +136,37 @@ their drains at ``vcm`` and their gates near 0.16 V. The operating point of one
 OTA gave g_ds/I_D of about 0.94 per volt for the NMOS output device (DIBL), so the
 OTA's DC gain falls to about 23 dB and the filter's gain at fc/10 was -0.67 dB
 against the 0.5 dB limit (``ac`` bench, schematic, tt). The DC gain of the biquad
-is gm1/gm4 less the output node's loss. The input OTA now has three more tail
-fingers (35 against 32), so gm1 is about 6 % higher than gm4. The same bench gave
--0.27 dB at code 0 and +0.17 dB at code 10, and the power rose from 1.01 mW to
-1.03 mW.
+is gm1/gm4 less the output node's loss. The input OTA now has five extra tail
+fingers beside the 38 of the others, so gm1 is about 8 % higher than gm4. Over the
+corners the ``ac`` bench gave gains at fc/10 from -0.40 dB (code 0, ss_hot) to
++0.40 dB (code 10, ff_hot).
+
 
 Fine span
 ---------
 
-The fine span of one OTA is 1.97 at tt and 1.85 at ff_cold (``ota`` bench,
-schematic), against 2.0. The tail current spans 3.38:1 and the pair's gm 2.07:1
-at tt, but the ratio of OTA gm to pair gm falls from 1.19 at fine 0 to 1.13 at
-fine 15 (1.32 to 1.21 at ff_cold). Two causes were found. The standing sink sits
-on the signal-carrying gate line, so it adds 0.4 to the sink path's ratio, and
-the output devices' drains sit at ``vcm`` while the diode's drain rises with the
-current, so the output ratio falls at high current. Attempts so far:
+The fine span of one OTA was 1.97 at tt and 1.85 at ff_cold (``ota`` bench,
+schematic), against 2.0. The tail current spanned 3.38:1 and the pair's gm 2.07:1
+at tt, but the ratio of OTA gm to pair gm fell from 1.19 at fine 0 to 1.13 at
+fine 15 (1.32 to 1.21 at ff_cold). The standing sink sits on the signal-carrying
+gate line, so it adds 0.4 to the sink path's ratio, and the output devices' drains
+sit at ``vcm`` while the diode's drain rises with the current. Attempts:
 
 1. Splitting the limiter and fixing ``vcm`` raised the span from 1.85 to 1.96
    (earlier notes).
 2. A wider pair (20 um and 24 um against 16 um) gave 2.008 and 2.038 at tt, but
-   pulled I_T/gm at fine 0 to 130 mV and 122 mV. HD3 at ff_cold, fine 0 was
-   -40.6 dBc with the 16 um pair, so the wider pair was not kept.
-3. Narrower PMOS mirrors (half and a third of the width) lowered the span to
-   1.960 and 1.943.
+   pulled I_T/gm at fine 0 to 130 mV and 122 mV with HD3 at ff_cold, fine 0 then
+   at -40.6 dBc, so it was not kept. Narrower PMOS mirrors lowered the span.
+3. The DAC base went from 6 units to 4.27 units with a 38-finger tail, so fine 15
+   carries 4.5 times fine 0. The span is now 2.05 at ff_cold and 2.23 at tt, and
+   HD3 at ff_cold, fine 0 is -41.2 dBc.
 
-The row stays open. A standing sink split over both gate lines, as the limiter
-is, would remove the first cause but lowers gm by about 17 %.
 
 Integrated noise
 ----------------
 
-The integrated output noise at the top code is 221 uV against 150 uV (``noise``
-bench, schematic, tt). The ``.noise`` contributions of each device, integrated
+The integrated output noise at the top code was 221 uV against 150 uV (``noise``
+bench, schematic, tt), and is 224 uV with the later changes. The ``.noise`` contributions of each device, integrated
 from 1 kHz to 26 MHz, put 29 % of the noise power in the input pairs, 21 % in the
 enabled mirror weight (the diode), 24 % in the PMOS mirrors, 8 % in the feed
 devices, 4 % each in the output sinks and the smallest gate switches, and under
@@ -188,3 +195,38 @@ main resistor was shortened (``cmfb`` bench, schematic). Node v1 now has its own
 cell, ``cmfb_v1``, whose lag resistors are 70 um against 110 um. The gain above
 the lag zero falls to about 2.3 while the DC gain and the output pole stay, and
 the worst margin over the corners rose to 52.4 degrees (ff_cold).
+
+Tuning range over the corners
+-----------------------------
+
+With the DAC base at 6 units the top cutoff at ss_hot was 9.25 MHz and the bottom
+cutoff at ff_cold 105 kHz (``ac`` bench, schematic), so the range over the corners
+was 8 % short. At ss_hot the tail kept 95 mV over its saturation voltage, while
+the NMOS outputs sat at 0.235 V with their gates at 0.40 V, near triode. The
+changes that closed it, in order:
+
+1. DAC base of 5 units and a 38-finger tail: 9.14 MHz at ss_hot, because ``vcm``
+   followed the higher fine-15 density down.
+2. The ``vcm`` replica kept at 4 units (1.43 uA), which raises ``vcm`` by about
+   30 mV and leaves the tail 51 mV over its saturation voltage at ss_cold, fine 15:
+   9.86 MHz.
+3. The plates' main resistor shortened, and the base narrowed to 4.27 units for
+   the bottom: 10.11 MHz at ss_hot and 98.0 kHz at ff_cold, with the power at
+   1.12 mW (tt).
+
+Fine steps in the top band
+--------------------------
+
+The project's own row holds the largest rise between adjacent fine codes at code
+10 to 10 %. With the DAC base at 4.27 units the first step adds 23 % to the tail
+current, and the cutoff rises 10.6 % at ss_cold and 11.2 % at ss_hot from fine 0
+to fine 1 (``ac`` bench, schematic). Attempts:
+
+1. One switched resistor segment gave a 21 % step between fine 7 and 8.
+2. Three binary segments with the base at 5 units gave 8.8 % at most (tt).
+3. Four binary segments with the base at 4.27 units give 11.2 % at ss_hot. The
+   resistor steps are now equal, and what remains is the DAC's first step.
+
+A larger base would shrink the first step but loses the bottom cutoff at ff_cold,
+so the row stays on the pending list.
+

@@ -128,14 +128,15 @@ simulated nothing. The last column gives what the project ran against each case.
      - high
      - The tail kept 95 mV over its saturation voltage at ss_hot, and the cutoff
        was 9.25 MHz, limited by the NMOS outputs' headroom and the series
-       resistors. The DAC base went to 5 units with a 38-finger tail, ``vcm``
-       rose by about 30 mV and the plates' main resistor was shortened.
+       resistors. The DAC base went to 4.27 units with a 38-finger tail, ``vcm``
+       rose by about 30 mV and the plates' main resistor was shortened. The
+       cutoff is now 10.11 MHz at ss_hot (``ac`` bench, schematic).
      - Row ``cutoff_high`` at ss_hot.
    * - N3
      - A fixed series resistor cannot match the mirror pole at both fine ends, and
        the top band's overlap and peaking suffer at fine 0.
      - medium
-     - Three binary resistor segments, switched by fine1 to fine3, follow the pole.
+     - Four binary resistor segments, switched by the fine bits, follow the pole.
      - Rows ``butterworth``, ``band_overlap``, ``coarse_step_fine_edges``,
        ``coarse_step_fine_top`` and ``fine_step_top``.
    * - N4
@@ -213,29 +214,30 @@ The reviewer worked by hand and simulated nothing.
      - With the DAC change alone the top cutoff at ss_hot reaches at most
        9.9 MHz.
      - high
-     - Confirmed: 9.74 MHz after the DAC change (``ac`` bench, schematic). The
-       plates' main resistor was then shortened.
+     - Confirmed: 9.74 MHz after the DAC change (``ac`` bench, schematic). With
+       the plates' main resistor shortened it is 10.11 MHz.
      - Row ``cutoff_high`` at ss_hot.
    * - P3
      - The fine span stays below 2.0 at ff_cold, and the bottom cutoff at ff_cold
        above 100 kHz.
      - medium
-     - Confirmed: 1.95 and 105 kHz. Both stay open, with the attempts in the
-       design notes.
-     - Rows ``fine_span`` and ``cutoff_low`` at ff_cold (pending).
+     - Confirmed: 1.95 and 105 kHz. The DAC base was narrowed to 4.27 units,
+       which gave 2.05 and 98.0 kHz with HD3 at fine 0 at -41.2 dBc (ff_cold).
+     - Rows ``fine_span``, ``cutoff_low`` and ``hd3`` at ff_cold.
    * - P4
      - One switched segment at fine 8 makes the code-10 cutoff jump about 20 %
        between fine 7 and 8, a gap that no band covers.
      - medium
-     - Confirmed: 9.20 MHz to 11.15 MHz at tt. The resistor is now three binary
-       segments, and the largest step is 8 %.
+     - Confirmed: 9.20 MHz to 11.15 MHz at tt. The resistor is now four binary
+       segments on every fine bit. The largest step left is the DAC's first
+       (11.2 % at ss_hot), which stays on the pending list.
      - Rows ``fine_step_top`` and ``fine_monotonic_top``, from all 16 fine codes
        of the top band.
    * - P5
      - The code-0 gain at ss_cold, fine 15 falls to about -0.48 dB.
      - medium
      - The input OTA's excess was raised to 5 fingers. The bottom gain is within
-       0.45 dB at every corner in the ``ac`` bench.
+       0.41 dB at every corner in the ``ac`` bench.
      - Row ``gain_bottom`` at every corner.
    * - P6
      - The input OTA no longer matches the other three, and a model of four equal
@@ -276,6 +278,6 @@ Cases read against the plan later
        fine code, so the coarse steps near the top grow at fine 0 while the
        ``steps`` row sees only fine 8.
      - medium
-     - Three binary resistor segments switched by the fine code, and the coarse
+     - Four binary resistor segments switched by the fine bits, and the coarse
        steps checked at fine 0 and 15 as well.
      - Rows ``coarse_step_fine_edges`` and ``coarse_step_fine_top``.
