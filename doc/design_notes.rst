@@ -159,7 +159,8 @@ sit at ``vcm`` while the diode's drain rises with the current. Attempts:
    at -40.6 dBc, so it was not kept. Narrower PMOS mirrors lowered the span.
 3. The DAC base went from 6 units to 4.27 units with a 38-finger tail, so fine 15
    carries 4.5 times fine 0. The span is now 2.05 at ff_cold and 2.23 at tt, and
-   HD3 at ff_cold, fine 0 is -41.2 dBc.
+   HD3 at ff_cold, fine 0 is -41.2 dBc. The pair's I_T/gm at fine 0 fell to 132 mV
+   at tt, below the plan's 145 mV, and HD3 is what the row holds.
 
 
 Integrated noise
