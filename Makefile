@@ -13,18 +13,19 @@ CORNER ?= tt
 
 all: netlist
 
-# Regenerate the mirror array schematic from its script
+# Regenerate the generated schematics from their scripts
 cells/mirror_array.sch cells/mirror_array.sym: cells/mirror_array.py cells/xschem_text.py
 	cd cells && $(PYTHON) mirror_array.py
 
-# Regenerate the fine DAC and bias schematics from their script
 cells/fine_dac.sch cells/fine_dac.sym cells/bias.sch cells/bias.sym: cells/bias_cells.py
 	cd cells && $(PYTHON) bias_cells.py
 
-# Regenerate every generated file, schematics and test cases
+cells/cmfb_v1.sch cells/cmfb_v1.sym: cells/cmfb_variants.py cells/cmfb.sch cells/cmfb.sym
+	cd cells && $(PYTHON) cmfb_variants.py
+
+# Regenerate every generated file, schematics and test cases, whatever their dates
 generate:
-	cd cells && $(PYTHON) mirror_array.py
-	cd cells && $(PYTHON) bias_cells.py
+	$(MAKE) --always-make cells/mirror_array.sch cells/bias.sch cells/cmfb_v1.sch
 	cd tests/cases && $(PYTHON) make_cases.py
 
 # Netlist each leaf cell with xschem

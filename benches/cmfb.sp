@@ -3,19 +3,9 @@ Neefil common-mode loops at v1 and v2, loop gain in the whole filter
 .include netlist/ota.spice
 .include netlist/neefil.spice
 
-* filter as in the top level (keep in step with it), with each cmfb sense broken at its gates
-xdac vdd 0 iref fine0 fine1 fine2 fine3 vtail vbn fine_dac
-xbias vdd 0 vbn vcm vbp bias
-xgm1 vdd 0 vtail inp inn v1p v1n vc1 vc1b en0 en1 en2 en3 en4 en5 ota_input
-xgm3 vdd 0 vtail v1p v1n v1p v1n vc1 vc1b en0 en1 en2 en3 en4 en5 ota
-xgm4 vdd 0 vtail outp outn v1p v1n vc1 vc1b en0 en1 en2 en3 en4 en5 ota
-xgm2 vdd 0 vtail v1n v1p outp outn vc2 vc2b en0 en1 en2 en3 en4 en5 ota
-xcm1 vdd 0 vbp vcm s1p s1n vc1 vc1b cmfb_v1
-xcm2 vdd 0 vbp vcm s2p s2n vc2 vc2b cmfb
-xc1p v1p 0 fine0 fine1 fine2 fine3 plate_c1
-xc1n v1n 0 fine0 fine1 fine2 fine3 plate_c1
-xc2p outp 0 fine0 fine1 fine2 fine3 plate_c2
-xc2n outn 0 fine0 fine1 fine2 fine3 plate_c2
+* whole filter with each cmfb sense broken at its gates
+xdut vdd 0 inp inn outp outn iref fine0 fine1 fine2 fine3 en0 en1 en2 en3 en4 en5 vcm
++ v1p v1n vc1 vc1b vc2 vc2b s1p s1n s2p s2n neefil_core
 
 * start the operating point with the filter nodes near vcm
 .nodeset v(outp)=0.35 v(outn)=0.35 v(v1p)=0.35 v(v1n)=0.35
@@ -64,10 +54,6 @@ cloadn outn 0 0.5p
 ecm srccm 0 vcm 0 1
 rinp srccm inp 1k
 rinn srccm inn 1k
-
-* rshunt: a 1 TOhm shunt on every node gives the open source nodes of off weights a DC path,
-* without which some operating points at code 0 fail and fall back to an unsettled transient
-.option method=gear reltol=1e-4 rshunt=1e12
 
 .control
 set num_threads=1

@@ -12,9 +12,6 @@ rfinecode finecode 0 1meg
 vinp srcp srccm dc 0 ac 0.5 sin(0 0.01 1meg)
 vinn srcn srccm dc 0 ac 0.5 180 sin(0 -0.01 1meg)
 
-* rshunt: a 1 TOhm shunt on every node gives the open source nodes of off weights a DC path,
-* without which some operating points at code 0 fail and fall back to an unsettled transient
-.option method=gear reltol=1e-4 rshunt=1e12
 .save v(outp) v(outn) v(vdd) v(finecode)
 
 .control

@@ -10,9 +10,6 @@ vbp midp srccm dc 0 sin(0 0.01 16meg)
 vinn srcn midn dc 0 ac 0.5 180 sin(0 -0.01 1meg)
 vbn midn srccm dc 0 sin(0 -0.01 16meg)
 
-* rshunt: a 1 TOhm shunt on every node gives the open source nodes of off weights a DC path,
-* without which some operating points at code 0 fail and fall back to an unsettled transient
-.option method=gear reltol=1e-4 rshunt=1e12
 .save v(outp) v(outn) v(vdd)
 
 .control

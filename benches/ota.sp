@@ -52,10 +52,6 @@ vinn srcn srccm dc 0 ac 0.5 180
 rinp srcp inp 1k
 rinn srcn inn 1k
 
-* rshunt: a 1 TOhm shunt on every node gives the open source nodes of off weights a DC path,
-* without which some operating points at code 0 fail and fall back to an unsettled transient
-.option method=gear reltol=1e-4 rshunt=1e12
-
 .control
 set num_threads=1
 

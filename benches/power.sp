@@ -8,9 +8,6 @@ Neefil supply power at the top code, fine 15
 vinp srcp srccm dc 0
 vinn srcn srccm dc 0
 
-* rshunt: a 1 TOhm shunt on every node gives the open source nodes of off weights a DC path,
-* without which some operating points at code 0 fail and fall back to an unsettled transient
-.option method=gear reltol=1e-4 rshunt=1e12
 .save v(vdd) i(vdd) v(outp) v(outn)
 
 .control

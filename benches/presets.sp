@@ -11,9 +11,6 @@ vinn srcn srccm dc 0
 .param rail=0
 .ic v(outp)={rail*vdd} v(outn)={rail*vdd} v(xdut.v1p)={rail*vdd} v(xdut.v1n)={rail*vdd}
 
-* rshunt: a 1 TOhm shunt on every node gives the open source nodes of off weights a DC path,
-* without which some operating points at code 0 fail and fall back to an unsettled transient
-.option method=gear reltol=1e-4 rshunt=1e12
 .save v(vdd) v(vcm) v(outp) v(outn) v(xdut.v1p) v(xdut.v1n)
 
 .control

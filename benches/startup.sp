@@ -38,9 +38,6 @@ rinn srccm inn 1k
 
 xdut vdd 0 inp inn outp outn iref fine0 fine1 fine2 fine3 en0 en1 en2 en3 en4 en5 vcm neefil
 
-* rshunt: a 1 TOhm shunt on every node gives the open source nodes of off weights a DC path,
-* without which some operating points at code 0 fail and fall back to an unsettled transient
-.option method=gear reltol=1e-4 rshunt=1e12
 .save v(vcm) v(outp) v(outn) v(xdut.v1p) v(xdut.v1n)
 
 .control

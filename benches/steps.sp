@@ -8,9 +8,6 @@ Neefil coarse steps at fine 8, one mismatch sample a run
 vinp srcp srccm dc 0 ac 0.5
 vinn srcn srccm dc 0 ac 0.5 180
 
-* rshunt: a 1 TOhm shunt on every node gives the open source nodes of off weights a DC path,
-* without which some operating points at code 0 fail and fall back to an unsettled transient
-.option method=gear reltol=1e-4 rshunt=1e12
 .save v(outp) v(outn) v(vdd) v(vcm) v(xdut.v1p) v(xdut.v1n) v(xdut.vc1) v(xdut.vc1b) v(xdut.vc2) v(xdut.vc2b)
 
 .control

@@ -32,7 +32,7 @@ C {lab_pin.sym} -180 -170 0 1 {name=l5 lab=d1}
 C {lab_pin.sym} -220 -200 0 0 {name=l6 lab=inp}
 C {lab_pin.sym} -180 -230 0 1 {name=l7 lab=cs}
 C {lab_pin.sym} -180 -200 0 1 {name=l8 lab=cs}
-T {pair: I_T/gm near 145 mV at fine 0, bulk at source for headroom} -140 -180 0 0 0.15 0.15 {}
+T {pair: I_T/gm of 132 mV at fine 0 (tt), HD3 at ff_cold sets it, bulk at source for headroom} -140 -180 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -200 0 0 {name=M2 l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -170 0 1 {name=l9 lab=d2}
 C {lab_pin.sym} 280 -200 0 0 {name=l10 lab=inn}

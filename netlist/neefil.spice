@@ -1,6 +1,14 @@
 * Neefil filter
 
 .subckt neefil vdd vss inp inn outp outn iref fine0 fine1 fine2 fine3 en0 en1 en2 en3 en4 en5 vcm
+xcore vdd vss inp inn outp outn iref fine0 fine1 fine2 fine3 en0 en1 en2 en3 en4 en5 vcm
++ v1p v1n vc1 vc1b vc2 vc2b v1p v1n outp outn neefil_core
+.ends neefil
+
+* The filter with each common-mode sense as a port, so that a testbench can break
+* the loops at the cmfb inputs
+.subckt neefil_core vdd vss inp inn outp outn iref fine0 fine1 fine2 fine3 en0 en1 en2 en3 en4 en5 vcm
++ v1p v1n vc1 vc1b vc2 vc2b sense1p sense1n sense2p sense2n
 
 * bias and fine code
 xdac vdd vss iref fine0 fine1 fine2 fine3 vtail vbn fine_dac
@@ -15,8 +23,8 @@ xgm4 vdd vss vtail outp outn v1p v1n vc1 vc1b en0 en1 en2 en3 en4 en5 ota
 xgm2 vdd vss vtail v1n v1p outp outn vc2 vc2b en0 en1 en2 en3 en4 en5 ota
 
 * one common-mode loop per node
-xcm1 vdd vss vbp vcm v1p v1n vc1 vc1b cmfb_v1
-xcm2 vdd vss vbp vcm outp outn vc2 vc2b cmfb
+xcm1 vdd vss vbp vcm sense1p sense1n vc1 vc1b cmfb_v1
+xcm2 vdd vss vbp vcm sense2p sense2n vc2 vc2b cmfb
 
 * C1 of 2.5 pF and C2 of 5 pF differential, each plate behind its series resistor
 xc1p v1p vss fine0 fine1 fine2 fine3 plate_c1
@@ -24,7 +32,7 @@ xc1n v1n vss fine0 fine1 fine2 fine3 plate_c1
 xc2p outp vss fine0 fine1 fine2 fine3 plate_c2
 xc2n outn vss fine0 fine1 fine2 fine3 plate_c2
 
-.ends neefil
+.ends neefil_core
 
 * Integrating plates
 * The series rppd puts a zero near the code-10 mirror pole, R C near 2 ns at fine 15.
@@ -34,6 +42,8 @@ xc2n outn vss fine0 fine1 fine2 fine3 plate_c2
 .subckt plate_c1 top vss fine0 fine1 fine2 fine3
 * main segment, short enough that the top cutoff clears 10 MHz at ss_hot; each closed
 * switch leaves its on resistance in place of its segment
+* switches 20 um by 0.13 um: about 60 Ohm closed at a gate drive of 0.8 V, with little
+* junction load on the plate
 xr0 top r1 vss rppd w=2u l=1.25u m=1 b=0
 xr1 r1 r2 vss rppd w=2u l=0.55u m=1 b=0
 xs1 r1 fine0 r2 vss sg13_lv_nmos w=20u l=0.13u ng=4 m=1

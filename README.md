@@ -16,7 +16,7 @@ The datasheet is in `doc/datasheet.rst`, the design notes in
 | Path | Contents |
 | --- | --- |
 | `cells/` | leaf cells as xschem schematics and symbols: `ota_core`, `mirror_array`, `cmfb`, `cmfb_v1`, `fine_dac`, `bias` |
-| `cells/mirror_array.py`, `cells/bias_cells.py` | scripts that type out the regular schematics (`mirror_array`, `fine_dac`, `bias`); their outputs are committed beside them |
+| `cells/mirror_array.py`, `cells/bias_cells.py`, `cells/cmfb_variants.py` | scripts that type out the regular schematics (`mirror_array`, `fine_dac`, `bias`) and derive `cmfb_v1` from `cmfb`; their outputs are committed beside them |
 | `netlist/` | hand-written SPICE above the cells: the OTA and the filter with its integrating plates |
 | `benches/` | plain ngspice decks, one per bench |
 | `neefil/` | Python measurements (cutoff, gain, peaking, steps, overlap, HD3, noise, settling) and the post scripts of the benches |
