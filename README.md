@@ -69,8 +69,9 @@ its limit. The model, the tuning logic, the layout of the mirror array and the
 planted faults are not built yet. Everything open stands with its reason in
 `signoff/pending`, so a CI run ends in `SIGNOFF OPEN`, not `SIGNOFF PASS`.
 
-In a fresh clone with an empty `HOME`, CI's `signoff run` took 4 minutes (240 s for
-the specification rows) on 8 cores, and the whole of `.ci/run` 248 s. It ended in
+In a fresh clone with an empty `HOME`, CI's `signoff run` took 6 minutes (368 s for
+the specification rows) on 8 cores, and the whole of `.ci/run` 392 s, packages
+installed from scratch. It ended in
 `SIGNOFF OPEN` with 19 of 26 items passed, every failure being on the pending list.
 
 A `steps` mismatch sample takes about 40 s of CPU, twice the plan's ceiling of
