@@ -8,6 +8,8 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 BENCH ?= ac
 CORNER ?= tt
+# the specification's corners, read from its limits
+CORNERS = $(shell $(PYTHON) -c "import tomllib; print(*(c['name'] for c in tomllib.load(open('signoff/neefil.limits.toml', 'rb'))['corner']))")
 
 .PHONY: all generate netlist test sim presets signoff clean
 
@@ -48,7 +50,8 @@ sim: netlist
 
 # Record the recovery from outputs preset at vss and at vdd, at every corner
 presets: netlist
-	for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
+	@test -n "$(CORNERS)" || { echo "no corners read from signoff/neefil.limits.toml"; exit 1; }
+	for corner in $(CORNERS); do \
 	  signoff sim signoff/neefil.toml presets --corner $$corner --out $(BUILD)/presets_$$corner || exit 1; \
 	done
 

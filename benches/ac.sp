@@ -27,36 +27,10 @@ op
 let level = v(vdd)
 set supply = $&level
 
-foreach fine 0 15
-  let high = $supply * ($fine gt 0)
-  alter vfine0 dc = high
-  alter vfine1 dc = high
-  alter vfine2 dc = high
-  alter vfine3 dc = high
-  foreach code 0 1 2 3 4 5 6 7 8 9 10
-    * set the coarse code
-    let level = $supply * en0v[$code]
-    alter ven0 dc = level
-    let level = $supply * en1v[$code]
-    alter ven1 dc = level
-    let level = $supply * en2v[$code]
-    alter ven2 dc = level
-    let level = $supply * en3v[$code]
-    alter ven3 dc = level
-    let level = $supply * en4v[$code]
-    alter ven4 dc = level
-    let level = $supply * en5v[$code]
-    alter ven5 dc = level
-
-    * sweep 50 points a decade for the cutoff interpolation
-    ac dec 50 3k 200meg
-    let transfer = v(outp) - v(outn)
-    wrdata ac_c{$code}_f{$fine}.dat transfer
-    destroy
-  end
-end
-* inner fine codes of the top band, where the plate resistors switch
-foreach fine 1 2 3 4 5 6 7 8 9 10 11 12 13 14
+* every coarse code at fine 0 and 15; the inner fine codes, where the plate
+* resistors switch, at the top code only
+foreach fine 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  * set the fine code, bit by bit
   let bits = $fine
   let bit = bits % 2
   alter vfine0 dc = $supply * bit
@@ -68,10 +42,30 @@ foreach fine 1 2 3 4 5 6 7 8 9 10 11 12 13 14
   alter vfine2 dc = $supply * bit
   let bits = floor(bits / 2)
   alter vfine3 dc = $supply * bits
-  ac dec 50 3k 200meg
-  let transfer = v(outp) - v(outn)
-  wrdata ac_c10_f{$fine}.dat transfer
-  destroy
+  foreach code 0 1 2 3 4 5 6 7 8 9 10
+    * a positive test: continue inside an if skips the rest of the outer loop in ngspice
+    if ($fine eq 0) | ($fine eq 15) | ($code eq 10)
+      * set the coarse code
+      let level = $supply * en0v[$code]
+      alter ven0 dc = level
+      let level = $supply * en1v[$code]
+      alter ven1 dc = level
+      let level = $supply * en2v[$code]
+      alter ven2 dc = level
+      let level = $supply * en3v[$code]
+      alter ven3 dc = level
+      let level = $supply * en4v[$code]
+      alter ven4 dc = level
+      let level = $supply * en5v[$code]
+      alter ven5 dc = level
+
+      * sweep 50 points a decade for the cutoff interpolation
+      ac dec 50 3k 200meg
+      let transfer = v(outp) - v(outn)
+      wrdata ac_c{$code}_f{$fine}.dat transfer
+      destroy
+    end
+  end
 end
 echo "ac sweeps done"
 .endc

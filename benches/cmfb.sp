@@ -26,29 +26,10 @@ ct1n t1 s1n 1
 ct2p t2 s2p 1
 ct2n t2 s2n 1
 
-* supply, reference, codes, next stage and upstream stage
-vdd vdd 0 {vdd}
-iref vdd iref 10u
-ven0 en0d 0 {vdd}
-ven1 en1d 0 0
-ven2 en2d 0 0
-ven3 en3d 0 0
-ven4 en4d 0 0
-ven5 en5d 0 0
-vfine0 fine0d 0 {vdd}
-vfine1 fine1d 0 {vdd}
-vfine2 fine2d 0 {vdd}
-vfine3 fine3d 0 {vdd}
-ren0 en0d en0 1k
-ren1 en1d en1 1k
-ren2 en2d en2 1k
-ren3 en3d en3 1k
-ren4 en4d en4 1k
-ren5 en5d en5 1k
-rfine0 fine0d fine0 1k
-rfine1 fine1d fine1 1k
-rfine2 fine2d fine2 1k
-rfine3 fine3d fine3 1k
+* supply, reference and code pins
+.include benches/pins.spice
+
+* next stage and upstream stage
 cloadp outp 0 0.5p
 cloadn outn 0 0.5p
 ecm srccm 0 vcm 0 1
@@ -74,6 +55,11 @@ foreach corner 10 0
     alter vfine1 dc = 0
     alter vfine2 dc = 0
     alter vfine3 dc = 0
+  else
+    alter vfine0 dc = $supply
+    alter vfine1 dc = $supply
+    alter vfine2 dc = $supply
+    alter vfine3 dc = $supply
   end
 
   * trim margin and common-mode error

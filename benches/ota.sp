@@ -22,28 +22,7 @@ cmp mp 0 1u
 cmn mn 0 1u
 
 * supply, reference and code pins
-vdd vdd 0 {vdd}
-iref vdd iref 10u
-ven0 en0d 0 {vdd}
-ven1 en1d 0 0
-ven2 en2d 0 0
-ven3 en3d 0 0
-ven4 en4d 0 0
-ven5 en5d 0 0
-vfine0 fine0d 0 0
-vfine1 fine1d 0 0
-vfine2 fine2d 0 0
-vfine3 fine3d 0 0
-ren0 en0d en0 1k
-ren1 en1d en1 1k
-ren2 en2d en2 1k
-ren3 en3d en3 1k
-ren4 en4d en4 1k
-ren5 en5d en5 1k
-rfine0 fine0d fine0 1k
-rfine1 fine1d fine1 1k
-rfine2 fine2d fine2 1k
-rfine3 fine3d fine3 1k
+.include benches/pins.spice
 
 * input from vcm through 1 kOhm on each side
 ecm srccm 0 vcm 0 1
