@@ -10,7 +10,8 @@ fine code). One common-mode loop holds each filter node.
 
 Every figure below comes from the xschem schematics with estimated wire loads,
 simulated by ``signoff sim`` one bench at one corner, at the commit that adds this
-page. No figure comes from a drawn layout, because the mirror array is not drawn
+page; the coarse- and fine-step rows of the top band and the stretch goals come from
+CI's ``signoff run`` on a clean clone on 2026-12-25. No figure comes from a drawn layout, because the mirror array is not drawn
 yet, and none from the model, which is not built yet.
 
 Ports
@@ -214,6 +215,34 @@ Performance over the corners
      - -57.3
      - -54.7
      - -56.7
+   * - Largest coarse-step error, fine 0 (%)
+     - 8 or less (project)
+     - 3.1
+     - 1.8
+     - 2.8
+     - 3.8
+     - 3.3
+   * - Largest coarse-step error, fine 15 (%)
+     - 8 or less (project)
+     - 4.6
+     - 2.5
+     - 5.0
+     - 4.8
+     - 5.2
+   * - Largest rise between fine codes, code 10 (%)
+     - 10 or less (project)
+     - 9.5
+     - 10.6, missed
+     - 11.2, missed
+     - 7.5
+     - 8.9
+   * - Least rise between fine codes, code 10 (%)
+     - 0 or more (project)
+     - 3.9
+     - 4.0
+     - 4.1
+     - 3.1
+     - 3.2
    * - OTA fine span, gm at fine 15 over fine 0
      - 2.0 or more
      - 2.23
@@ -243,6 +272,11 @@ Performance over the corners
      - 112
      - 67
 
+Rows marked (project) are the project's own, beside the specification's. The
+largest rise between fine codes misses its 10 % at ss_cold and ss_hot: the first
+DAC step adds 23 % to the tail current with the base at 4.27 units, which the
+bottom cutoff at ff_cold needs (design notes).
+
 At tt the filter draws 1.12 mW at code 10, fine 15 (``power`` bench), and the
 channel-select transient gives 23.4 dB between a tone at fc/4 and an equal blocker
 at 4 fc (``main`` bench). Over 30 mismatch samples at tt the largest coarse-step
@@ -259,6 +293,15 @@ dynamic range for 100 mVpp differential is 44.0 dB. The input pairs give about a
 third of the noise power, the enabled mirror weight about a fifth and the PMOS
 mirrors about a quarter. The plates' ``rppd`` resistors do appear in ``.noise``,
 at under 1 % of the total. The design notes give the analysis and the attempts.
+
+Stretch goals
+-------------
+
+The specification's stretch goals are not met, and gate nothing: HD3 of -46 dBc or
+less is met only at ss_hot at fine 0 (worst -41.2 dBc, ff_cold), and at every
+corner at fine 15 (``hd3`` bench); the dynamic range is 44.0 dB at tt against
+50 dB (``noise`` bench). Both from CI's ``signoff run`` on a clean clone,
+2026-12-25, schematic.
 
 Open items
 ----------

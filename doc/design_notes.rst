@@ -231,3 +231,13 @@ to fine 1 (``ac`` bench, schematic). Attempts:
 A larger base would shrink the first step but loses the bottom cutoff at ff_cold,
 so the row stays on the pending list.
 
+
+A skipped loop in the ``ac`` bench
+----------------------------------
+
+When the ``ac`` bench's two fine-code loops were merged into one, a ``continue``
+inside an ``if`` skipped the inner fine codes: ngspice left the rest of the outer
+loop, not only the inner pass, and the post script stopped on the missing file
+``ac_c10_f1.dat`` (``signoff sim``, tt). The bench now runs each sweep under a
+positive ``if``, and its 36 data files at tt are byte for byte those of the two
+loops before.

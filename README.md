@@ -8,6 +8,57 @@ golden-ratio mirror array (weights of 5, 8, 21, 55, 144 and 377 unit fingers, th
 coarse code), and a 4-bit tail DAC sets the pair current within a band (the fine
 code).
 
+```
+            vdd   iref   fine0..3        en0..5 (to every OTA's mirror array)
+             |     |        |
+          +--------------------+      +------+
+          | fine_dac  ->  vtail|----->| tails of gm1..gm4
+          | bias  ->  vcm, vbp |      +------+
+          +--------------------+
+                                   C1 + rppd          C2 + rppd
+                                       |                  |
+ inp,inn --->[gm1]--->(+)------- v1p,v1n ----->[gm2]--- outp,outn ---> out
+                       ^  ^          |                    |
+                       |  +--[gm3]<--+  (damping)         |
+                       +-----[gm4]<-----------------------+  (feedback)
+                 cmfb_v1 holds v1 at vcm        cmfb holds the outputs at vcm
+```
+
+Each OTA (`netlist/ota.spice`) is an `ota_core` (PMOS input pair, 38-finger tail
+from `vtail`) on a `mirror_array` that divides each pair drain current by the
+golden ratio per coarse step. Each integrating plate is a kit `cap_cmim` behind a
+kit `rppd` cut into four segments switched by the fine bits.
+
+Results at tt, from CI's `signoff run` on a clean clone, 2026-12-25, all on the
+schematic (no layout is extracted yet):
+
+| Row | Figure at tt | Limit |
+| --- | --- | --- |
+| Bottom cutoff, code 0, fine 0 (`ac`) | 61.4 kHz | 100 kHz or less |
+| Top cutoff, code 10, fine 15 (`ac`) | 13.81 MHz | 10 MHz or more |
+| Least band overlap (`ac`) | 29.7 % | 5 % or more |
+| Coarse step error, 30 mismatch samples, fine 8 (`steps`) | 5.7 % | 8 % or less |
+| Peaking above the fc/10 gain (`ac`) | 0.02 dB | 0.5 dB or less |
+| Passband gain, code 10 and code 0 (`ac`) | 0.35 dB, 0.30 dB | within 0.5 dB |
+| HD3, 100 mVpp at fc/4, fine 0 and 15 (`hd3`) | -44.1 dBc, -56.4 dBc | -40 dBc or less |
+| Channel select, fc/4 tone over a 4 fc blocker (`main`) | 23.4 dB | 22 dB or more |
+| Integrated output noise, code 10, fine 15 (`noise`) | 224 uV, **missed** | 150 uV or less |
+| Power, code 10, fine 15 (`power`) | 1.12 mW | 1.2 mW or less |
+| OTA fine span (`ota`) | 2.23 | 2.0 or more |
+| Common-mode phase margin (`cmfb`) | 54.1 deg | 45 deg or more |
+| Start-up to 20 mV of `vcm` (`startup`) | 64.2 us | 100 us or less |
+
+The stretch goals are not met: HD3 of -46 dBc or less (-44.1 dBc at fine 0, tt)
+and a dynamic range of 50 dB or more (44.0 dB). They gate nothing. The figures at
+every corner are in the datasheet.
+
+To set up and run the filter's `ac` bench and the tests:
+
+```
+python3 -m pip install numpy scipy pytest matplotlib && make netlist
+make test sim BENCH=ac CORNER=tt
+```
+
 The datasheet is in `doc/datasheet.rst`, the design notes in
 `doc/design_notes.rst` and the design review in `doc/design_review.rst`.
 
@@ -65,7 +116,8 @@ for the tuning range, band overlap, passband gain, Butterworth shape, HD3, fine
 span, common-mode stability and start-up, and at tt the coarse steps under
 mismatch, the channel-select transient and the power (`signoff sim` runs of each
 bench, schematic; the figures are in the datasheet). The integrated noise misses
-its limit. The model, the tuning logic, the layout of the mirror array and the
+its limit, and the project's own row on the fine steps of the top band misses
+10 % at ss_hot (11.2 %) and ss_cold (10.6 %). The model, the tuning logic, the layout of the mirror array and the
 planted faults are not built yet. Everything open stands with its reason in
 `signoff/pending`, so a CI run ends in `SIGNOFF OPEN`, not `SIGNOFF PASS`.
 
