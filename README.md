@@ -121,9 +121,9 @@ its limit, and the project's own row on the fine steps of the top band misses
 planted faults are not built yet. Everything open stands with its reason in
 `signoff/pending`, so a CI run ends in `SIGNOFF OPEN`, not `SIGNOFF PASS`.
 
-In a fresh clone with an empty `HOME`, CI's `signoff run` took 6 minutes (368 s for
-the specification rows) on 8 cores, and the whole of `.ci/run` 392 s, packages
-installed from scratch. It ended in
+In a fresh clone with an empty `HOME`, CI's `signoff run` took 272 s for the
+specification rows on 8 cores, and the whole of `.ci/run` 280 s (an earlier run on
+the same machine, installing the packages from scratch, took 392 s). It ended in
 `SIGNOFF OPEN` with 19 of 26 items passed, every failure being on the pending list.
 
 A `steps` mismatch sample takes about 40 s of CPU, twice the plan's ceiling of
