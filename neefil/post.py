@@ -189,6 +189,18 @@ def bench_steps(folder):
     return figures, []
 
 
+def bench_gain(folder):
+    figures = []
+    for name, coarse, fine in (("top", 10, 15), ("bottom", 0, 0)):
+        path = folder / f"gain_c{coarse}_f{fine}.dat"
+        freq, response = _ac_response(path)
+        with _about(path):
+            frequency = measure.cutoff(freq, response)
+            figures.append((f"gain_{name}_db", measure.gain_at(freq, response, frequency / 10.0)))
+        figures.append((f"fc_c{coarse}_f{fine}_hz", frequency))
+    return figures, []
+
+
 def bench_hd3(folder):
     settings = read_settings(folder / "hd3.txt", ("f0", "periods"))
     path = folder / "hd3.dat"
@@ -261,6 +273,7 @@ def bench_presets(folder):
 BENCHES = {
     "ac": bench_ac,
     "steps": bench_steps,
+    "gain": bench_gain,
     "hd3": bench_hd3,
     "main": bench_main,
     "noise": bench_noise,

@@ -34,6 +34,7 @@ TOLERANCES = [
 TARGETS = {
     "ac": "ac_c7_f15.dat",
     "steps": "steps_c3.dat",
+    "gain": "gain_c0_f0.dat",
     "hd3": "hd3.dat",
     "main": "main.dat",
     "noise": "noise.dat",
@@ -128,6 +129,14 @@ def test_steps_worst_index(capsys):
     figures = parse_figures(out)
     assert figures["step_worst"] == 4
     assert figures["step_err_pct"] == pytest.approx(6.304, abs=0.1)
+
+
+def test_gain_keeps_sign_and_code(capsys):
+    _, out, _ = run(["gain", "--dir", str(CASES / "gain")], capsys)
+    figures = parse_figures(out)
+    assert figures["gain_top_db"] == pytest.approx(0.27, abs=2e-3)
+    assert figures["gain_bottom_db"] == pytest.approx(-0.44, abs=2e-3)
+    assert figures["fc_c0_f0_hz"] < figures["fc_c10_f15_hz"] / 100
 
 
 def test_directory_from_environment(tmp_path, capsys, monkeypatch):

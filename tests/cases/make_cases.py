@@ -147,6 +147,21 @@ def make_steps(folder):
     write_figures(folder / "expected.txt", figures)
 
 
+# Bench gain
+
+def make_gain(folder):
+    folder.mkdir(exist_ok=True)
+    figures = []
+    for name, coarse, fine, natural, gain_db in (("top", 10, 15, 13.8e6, 0.27),
+                                                 ("bottom", 0, 0, 61e3, -0.44)):
+        quality = 1.0 / math.sqrt(2.0)
+        write_ac(folder / f"gain_c{coarse}_f{fine}.dat", natural, quality, 10.0 ** (gain_db / 20.0))
+        fc = exact_cutoff(natural, quality)
+        figures.append((f"gain_{name}_db", gain_db + float(biquad_db(fc / 10.0, natural, quality, 1.0))))
+        figures.append((f"fc_c{coarse}_f{fine}_hz", fc))
+    write_figures(folder / "expected.txt", figures)
+
+
 # Bench hd3
 
 def make_hd3(folder):
@@ -296,6 +311,7 @@ def main():
     bad_folder.mkdir(exist_ok=True)
     make_ac(HERE / "ac")
     make_steps(HERE / "steps")
+    make_gain(HERE / "gain")
     make_hd3(HERE / "hd3")
     make_main(HERE / "main")
     make_noise(HERE / "noise")
