@@ -235,6 +235,86 @@ def bench_noise(folder):
     return [("vn_uv", noise * 1e6), ("dr_db", ratio)], []
 
 
+# Device groups of the noise budget, first match wins: (group, path pattern)
+NOISE_GROUPS = [
+    ("input pairs", r"\.xgm\d\.xcore\.xm[12]\."),
+    ("tails", r"\.xgm\d\.xcore\.xmt\.|\.xgm\d\.xmtx\."),
+    ("pmos mirrors", r"\.xgm\d\.xcore\.xmp"),
+    ("trim branches", r"\.xgm\d\.xcore\."),
+    ("mirror weights", r"\.xgm\d\.xarray\.xmw"),
+    ("gate switches", r"\.xgm\d\.xarray\.xmt[np]|\.xgm\d\.xarray\.xmpd"),
+    ("source switches", r"\.xgm\d\.xarray\.xms\d|\.xgm\d\.xarray\.xmon"),
+    ("feeds", r"\.xgm\d\.xarray\.xm(feed|cas)"),
+    ("sinks", r"\.xgm\d\.xarray\.xm(sink|stand)"),
+    ("limiters", r"\.xgm\d\.xarray\.xmlim"),
+    ("enable inverters", r"\.xgm\d\.xarray\.xmi[pn]"),
+    ("cmfb", r"\.xcm[12]\."),
+    ("bias and dac", r"\.x(bias|dac)\."),
+    ("plates", r"\.xc[12][pn]\."),
+    ("testbench", r"."),
+]
+NOISE_LINE = re.compile(r"onoise_total_(.+?) = (\S+)")
+
+# The device lines are not the sum of their generators, so the budget adds the generators
+NOISE_GENERATOR = re.compile(
+    r"(.+?)_(flicker|ibd|ibs|idid|ididedge|igd|igs|igig|rbulk|rdrain|rgate|rjund|rjuns|rsource|rwell"
+    r"|thermal|1overf|body .+|end .+)")
+
+
+def bench_noise_budget(folder):
+    path = folder / "budget.txt"
+    if not path.is_file():
+        raise MeasureError(f"{path}: file not found")
+    groups = {name: 0.0 for name, _ in NOISE_GROUPS}
+    total = fc = None
+    devices = 0
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        text = line.strip()
+        if not text or text.startswith("inoise_"):
+            continue
+        if text.startswith("fc = "):
+            fc = _number(path, number, text[5:])
+            continue
+        if text.startswith("onoise_total = "):
+            total = _number(path, number, text[15:])
+            continue
+        match = NOISE_LINE.fullmatch(text)
+        if not match:
+            raise MeasureError(f"{path}: line {number}: '{text}' is not a noise total")
+        generator = NOISE_GENERATOR.fullmatch(match[1])
+        if not generator:
+            continue
+        value = _number(path, number, match[2])
+        device = "." + generator[1] + "."
+        group = next(group for group, pattern in NOISE_GROUPS if re.search(pattern, device))
+        groups[group] += value ** 2
+        devices += 1
+    if total is None or fc is None or devices == 0:
+        raise MeasureError(f"{path}: no fc, total or generator lines")
+
+    # The devices must add up to the total, or a group was missed
+    power = sum(groups.values())
+    if abs(power / total ** 2 - 1.0) > 0.01:
+        raise MeasureError(f"{path}: generators add up to {math.sqrt(power) * 1e6:.2f} uV, "
+                           f"total is {total * 1e6:.2f} uV")
+    figures = [("vn_uv", total * 1e6), ("fc_hz", fc), ("generators", devices)]
+    for group, _ in NOISE_GROUPS:
+        key = group.replace(" ", "_")
+        figures.append((f"vn_{key}_uv", math.sqrt(groups[group]) * 1e6))
+        figures.append((f"share_{key}_pct", groups[group] / power * 100.0))
+    return figures, []
+
+
+def _number(path, number, text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasureError(f"{path}: line {number}: '{text}' is not a number") from None
+    if not math.isfinite(value) or value < 0:
+        raise MeasureError(f"{path}: line {number}: {value} is not a noise figure")
+    return value
+
+
 def _settle_files(folder, prefix, figure):
     """Settling time of every PREFIX_*.dat file, and the worst of them."""
     paths = sorted(folder.glob(f"{prefix}_*.dat"))
@@ -277,6 +357,7 @@ BENCHES = {
     "hd3": bench_hd3,
     "main": bench_main,
     "noise": bench_noise,
+    "noise_budget": bench_noise_budget,
     "startup": bench_startup,
     "presets": bench_presets,
 }

@@ -27,6 +27,8 @@ TOLERANCES = [
     (r"peak_db", "absolute", 2e-3),
     (r"hd[23]_dbc|dr_db|rejection_db", "absolute", 0.01),
     (r"vout_pp_mv|vn_uv", "relative", 1e-3),
+    (r"vn_.*_uv|share_.*_pct", "absolute", 1e-3),
+    (r"generators", "absolute", 0.0),
     (r"(settle|recovery)_.*us", "absolute", 0.02),
 ]
 
@@ -38,6 +40,7 @@ TARGETS = {
     "hd3": "hd3.dat",
     "main": "main.dat",
     "noise": "noise.dat",
+    "noise_budget": "budget.txt",
     "startup": "startup_c10.dat",
     "presets": "presets_c10_rail1.dat",
 }
@@ -137,6 +140,16 @@ def test_gain_keeps_sign_and_code(capsys):
     assert figures["gain_top_db"] == pytest.approx(0.27, abs=2e-3)
     assert figures["gain_bottom_db"] == pytest.approx(-0.44, abs=2e-3)
     assert figures["fc_c0_f0_hz"] < figures["fc_c10_f15_hz"] / 100
+
+
+def test_noise_budget_misses_a_generator(tmp_path, capsys):
+    folder = copy_case("noise_budget", tmp_path)
+    path = folder / "budget.txt"
+    lines = [line for line in path.read_text().splitlines() if "rinp" not in line]
+    path.write_text("\n".join(lines) + "\n")
+    code, out, err = run(["noise_budget", "--dir", str(folder)], capsys)
+    assert code == 1 and out == ""
+    assert "generators add up to" in err
 
 
 def test_directory_from_environment(tmp_path, capsys, monkeypatch):

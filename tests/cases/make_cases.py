@@ -236,6 +236,43 @@ def make_noise(folder):
 
 # Bench startup
 
+# Bench noise_budget
+
+def make_noise_budget(folder):
+    folder.mkdir(exist_ok=True)
+    pair = "n.xdut.xcore.xgm1.xcore.xm1.nsg13_lv_pmos"
+    weight = "n.xdut.xcore.xgm2.xarray.xmw2_5.nsg13_lv_nmos"
+    plate = "n.xdut.xcore.xc2p.xr4.nr1"
+    # generators in V rms over the band, with the device lines that must be left out
+    lines = [
+        "fc = 1.38E+07",
+        "inoise_total = 3.0e-04",
+        f"inoise_total_{pair}_idid = 5.0e-05",
+        f"onoise_total_{pair} = 9.9e-05",
+        f"onoise_total_{pair}_flicker = 0.0e+00",
+        f"onoise_total_{pair}_flicker = 3.0e-05",
+        f"onoise_total_{pair}_idid = 4.0e-05",
+        f"onoise_total_{weight} = 8.8e-05",
+        f"onoise_total_{weight}_idid = 2.0e-05",
+        f"onoise_total_{plate} = 7.7e-05",
+        f"onoise_total_{plate}_body thermal noise = 1.0e-05",
+        "onoise_total_rinp_thermal = 2.0e-05",
+    ]
+    total = math.sqrt(3e-5 ** 2 + 4e-5 ** 2 + 2e-5 ** 2 + 1e-5 ** 2 + 2e-5 ** 2)
+    lines.insert(2, f"onoise_total = {total:.10e}")
+    (folder / "budget.txt").write_text("\n".join(lines) + "\n")
+    print("wrote noise_budget/budget.txt")
+    groups = {"input_pairs": 5e-5, "mirror_weights": 2e-5, "plates": 1e-5, "testbench": 2e-5}
+    names = ["input_pairs", "tails", "pmos_mirrors", "trim_branches", "mirror_weights", "gate_switches",
+             "source_switches", "feeds", "sinks", "limiters", "enable_inverters", "cmfb", "bias_and_dac",
+             "plates", "testbench"]
+    figures = [("vn_uv", total * 1e6), ("fc_hz", 1.38e7), ("generators", 6)]
+    for name in names:
+        value = groups.get(name, 0.0)
+        figures += [(f"vn_{name}_uv", value * 1e6), (f"share_{name}_pct", (value / total) ** 2 * 100.0)]
+    write_figures(folder / "expected.txt", figures)
+
+
 def startup_time(rng, corners):
     steps = rng.uniform(0.5, 1.5, size=400) * 1e-6
     time = np.concatenate(([0.0], np.cumsum(steps)))
@@ -315,6 +352,7 @@ def main():
     make_hd3(HERE / "hd3")
     make_main(HERE / "main")
     make_noise(HERE / "noise")
+    make_noise_budget(HERE / "noise_budget")
     make_startup(HERE / "startup", bad_folder)
     make_presets(HERE / "presets")
     print("done")
