@@ -44,6 +44,13 @@ $(NETLIST)/%.spice: cells/%.sch cells/%.sym
 test:
 	$(PYTHON) -m pytest -v tests
 
+# Measure LU.b and the wide-line spacing on the drawn mirror array
+PYTHON_EXE ?= /opt/eda/bin/python3
+
+.PHONY: kit-rules
+kit-rules: $(BUILD)/layout/mirror_array.gds
+	$(PYTHON_EXE) layout/kit_rules.py $< --cell mirror_array
+
 # Run one bench at one corner while designing
 sim: netlist
 	signoff sim signoff/neefil.toml $(BENCH) --corner $(CORNER)
