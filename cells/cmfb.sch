@@ -118,3 +118,92 @@ C {lab_pin.sym} 1100 20 0 1 {name=l47 lab=vctlb}
 C {lab_pin.sym} 1100 80 0 1 {name=l48 lab=vss}
 T {Wire estimate to the
 trim branches.} 960 110 0 0 0.2 0.2 {}
+
+T {Start-up charger} -440 400 0 0 0.3 0.3 {}
+T {At code 0 the trim branches carry tens of nA, too little to charge the plates after power-up.
+Msp, Msn and Msr compare the output common mode with vcm. Once the outputs sit 45 to 70 mV
+below vcm, the sense side carries more than Mf, and the excess is mirrored into both outputs
+(0.57 to 0.85 uA each). Nearer vcm, Mf holds charge_gate near vdd and the chargers are off.
+Outputs above vcm are never charged.} -440 440 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 650 0 0 {name=Mst l=2u w=1.5u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -80 620 0 1 {name=l49 lab=vdd}
+C {lab_pin.sym} -120 650 0 0 {name=l50 lab=vbp}
+C {lab_pin.sym} -80 680 0 1 {name=l51 lab=start_tail}
+C {lab_pin.sym} -80 650 0 1 {name=l52 lab=vdd}
+T {Three 0.5u/2u fingers from vbp,
+about 0.9 uA.} -60 700 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 650 0 0 {name=Msp l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 620 0 1 {name=l53 lab=start_tail}
+C {lab_pin.sym} 180 650 0 0 {name=l54 lab=outp}
+C {lab_pin.sym} 220 680 0 1 {name=l55 lab=start_sense}
+C {lab_pin.sym} 220 650 0 1 {name=l56 lab=vdd}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 650 0 0 {name=Msn l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 620 0 1 {name=l57 lab=start_tail}
+C {lab_pin.sym} 380 650 0 0 {name=l58 lab=outn}
+C {lab_pin.sym} 420 680 0 1 {name=l59 lab=start_sense}
+C {lab_pin.sym} 420 650 0 1 {name=l60 lab=vdd}
+T {Msp and Msn run in moderate inversion, so the
+chargers stay off for differential swings up to
+about 340 mVpp. They add about 1 fF to each
+filter node.} 160 700 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 650 0 0 {name=Msr l=0.5u w=1.2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 620 0 1 {name=l61 lab=start_tail}
+C {lab_pin.sym} 680 650 0 0 {name=l62 lab=vcm}
+C {lab_pin.sym} 720 680 0 1 {name=l63 lab=vss}
+C {lab_pin.sym} 720 650 0 1 {name=l64 lab=vdd}
+T {Four fingers of the sense device, twice the pair,
+so at vcm the sense side carries a third of the tail
+against Mf's two thirds. Kept this small because any
+gate on vcm moves the margin of the v1 loop at code 10
+(a 12u/1u device added 2.5 degrees).} 600 700 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 950 0 0 {name=Mna l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 920 0 1 {name=l65 lab=start_sense}
+C {lab_pin.sym} 80 950 0 0 {name=l66 lab=start_sense}
+C {lab_pin.sym} 120 980 0 1 {name=l67 lab=vss}
+C {lab_pin.sym} 120 950 0 1 {name=l68 lab=vss}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 950 0 0 {name=Mnm l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 920 0 1 {name=l69 lab=charge_gate}
+C {lab_pin.sym} 380 950 0 0 {name=l70 lab=start_sense}
+C {lab_pin.sym} 420 980 0 1 {name=l71 lab=vss}
+C {lab_pin.sym} 420 950 0 1 {name=l72 lab=vss}
+T {Mna and Mnm are long, so the copy holds from a
+diode VDS near 0.1 V to a drain near vdd. At 2u,
+DIBL nearly doubled it at ff_hot and ate the off
+margin.} 140 1000 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 950 0 0 {name=Mf l=2u w=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 920 0 1 {name=l73 lab=vdd}
+C {lab_pin.sym} 680 950 0 0 {name=l74 lab=vbp}
+C {lab_pin.sym} 720 980 0 1 {name=l75 lab=charge_gate}
+C {lab_pin.sym} 720 950 0 1 {name=l76 lab=vdd}
+T {Two fingers of Mst, about 0.6 uA.
+Only sense current above it reaches Mpd.} 760 1000 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 950 0 0 {name=Mpd l=4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 920 0 1 {name=l77 lab=vdd}
+C {lab_pin.sym} 980 950 0 0 {name=l78 lab=charge_gate}
+C {lab_pin.sym} 1020 980 0 1 {name=l79 lab=charge_gate}
+C {lab_pin.sym} 1020 950 0 1 {name=l80 lab=vdd}
+T {Long and narrow, so with charge_gate held
+near vdd each charger leaks 0.35 nA or less
+at ff_hot.} 1060 1000 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 650 0 0 {name=Mcp l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 620 0 1 {name=l81 lab=vdd}
+C {lab_pin.sym} 980 650 0 0 {name=l82 lab=charge_gate}
+C {lab_pin.sym} 1020 680 0 1 {name=l83 lab=outp}
+C {lab_pin.sym} 1020 650 0 1 {name=l84 lab=vdd}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 650 0 0 {name=Mcn l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 620 0 1 {name=l85 lab=vdd}
+C {lab_pin.sym} 1180 650 0 0 {name=l86 lab=charge_gate}
+C {lab_pin.sym} 1220 680 0 1 {name=l87 lab=outn}
+C {lab_pin.sym} 1220 650 0 1 {name=l88 lab=vdd}
+T {Mcp and Mcn are twice Mpd and matched,
+so both outputs get the same current.} 960 700 0 0 0.2 0.2 {}

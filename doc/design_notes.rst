@@ -241,3 +241,98 @@ loop, not only the inner pass, and the post script stopped on the missing file
 ``ac_c10_f1.dat`` (``signoff sim``, tt). The bench now runs each sweep under a
 positive ``if``, and its 36 data files at tt are byte for byte those of the two
 loops before.
+
+
+Start-up at code 0
+------------------
+
+At code 0 the output devices and the trim branches carry tens of nA, and the trim
+authority follows the code, so after power-up only that current charged the 10 pF
+plates of node v2 (about 6 mV/us). ``vcm`` rises with the supply, from 0.30 V at
+1.08 V to 0.54 V at 1.32 V at ss and -40 C, so the slowest start is at the top of
+the supply range, which no locked corner reaches. There the output common mode took
+125 us to come within 20 mV of ``vcm``, against 100 us, and 75.6 us at the locked
+ss_cold (``startup`` bench, ``signoff sim`` with ``--at vdd=1.08,1.32``,
+schematic). The project's row ``startup_supply_ends`` holds the bench at both ends
+of the supply at every corner.
+
+Each ``cmfb`` now has a start-up charger that does not depend on the coarse code. A
+sense pair on the two outputs (Msp, Msn) shares a tail of about 0.9 uA from ``vbp``
+with a reference device on ``vcm`` (Msr). The sense current above a fixed 0.6 uA
+(Mf) is mirrored into both outputs (Mcp, Mcn). In a DC sweep of one ``cmfb`` with
+the bias cell and the DAC, every corner at both supply ends, the chargers reach
+10 nA when the outputs sit 45 to 70 mV below ``vcm`` and give 0.57 to 0.85 uA per
+output 300 mV below it. At ``vcm`` they leak 0.35 nA or less (ff_hot, 1.32 V), and
+they stay off for outputs above ``vcm`` and for differential swings up to about
+340 mVpp (plain ngspice on the cell netlists, schematic). Attempts:
+
+1. A reference device of 12u/1u against a sense pair of 1u/1u, with a 0.6 uA tail.
+   Start-up took 16.3 to 29.4 us over the corners at both supply ends (``signoff
+   sim``, schematic), but the ``cmfb`` bench gave 56.6 degrees for v1 at code 10,
+   fine 15 against 54.1 degrees without the charger at tt, and 54.1 against 51.7
+   degrees at ff_cold. With the reference gate behind an ideal low-pass, used only
+   to find the cause, every margin came back within 0.06 degrees. ``vcm`` is a
+   diode node of some tens of kOhm, and near the 27 to 38 MHz crossover of the v1
+   loop the capacitance on it is part of that loop.
+2. The reference gate behind a kit ``rppd`` of 130 kOhm and a 0.5 pF ``cap_cmim``
+   moved the margins by up to 3 degrees, because the resistor loads ``vcm`` at high
+   frequency. Tying the detector's wells to its tail instead of ``vdd`` moved them
+   by up to 1.2 degrees.
+3. Sense devices of 0.3u/0.5u and a reference of four such fingers, so the area
+   on ``vcm`` fell from 12 to 0.6 um2. Every margin of the ``cmfb`` bench (codes 0,
+   5 and 10 by fine 0, 8 and 15) stays within 0.08 degrees of the cell without the
+   charger at tt and ff_cold. This is the fix.
+
+The runs of attempts 2 and 3 and of the diagnosis are the ``cmfb`` deck that
+``signoff sim`` writes, run in ngspice once with the candidate cell and once with
+the former one. Start-up with the fix (``signoff sim``, every corner, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 1.08 V, before (us)
+     - 1.32 V, before (us)
+     - 1.08 V, after (us)
+     - 1.32 V, after (us)
+   * - tt
+     - 50.4
+     - 77.6
+     - 21.8
+     - 23.2
+   * - ss_cold
+     - 75.6
+     - 125.4
+     - 27.7
+     - 32.4
+   * - ss_hot
+     - 46.7
+     - 77.1
+     - 24.8
+     - 26.0
+   * - ff_cold
+     - 52.6
+     - 75.1
+     - 19.1
+     - 19.9
+   * - ff_hot
+     - 27.6
+     - 38.8
+     - 16.2
+     - 17.0
+
+From outputs preset at ``vss`` (``presets`` bench, as ``make presets`` runs it,
+schematic), code 0 now recovers in 14.9 us at tt and 19.6 us at ss_cold, against
+58.7 us and 71.0 us for the former cell in the same deck, and in 10.1 us to
+16.3 us at the other corners. The chargers never pull down, so recovery from
+``vdd`` at code 0 is unchanged at 66.5 us (ff_hot) to 164 us (ss_hot), limited by
+about 55 nA on 10 pF. It is recorded, not claimed.
+
+In steady state the chargers are off. Each of the following pairs is one deck run
+with the former cell and with the fix, at the corner named (schematic). Power at
+tt rose from 1.1237 mW to 1.1269 mW, about 1.3 uA for each ``cmfb``. The cutoffs
+of the ``ac`` bench at tt moved by less than 0.02 % and the passband gains by less
+than 0.001 dB. The integrated noise at tt stayed at 221.8 uV and HD3 at ff_cold,
+fine 0 at -41.9 dBc. With the fix, the ``trim`` bench (``signoff sim``, 30 samples
+at each of ff_cold, ff_hot and ss_cold) held the output common mode within 4.8 mV
+of ``vcm``.
