@@ -16,7 +16,7 @@ CORNERS = $(shell $(PYTHON) -c "import tomllib; print(*(c['name'] for c in tomll
 all: netlist
 
 # Regenerate the generated schematics from their scripts
-cells/mirror_array.sch cells/mirror_array.sym: cells/mirror_array.py cells/xschem_text.py
+cells/mirror_array.sch cells/mirror_array.sym layout/mirror_array_params.tcl &: cells/mirror_array.py cells/xschem_text.py
 	cd cells && $(PYTHON) mirror_array.py
 
 cells/fine_dac.sch cells/fine_dac.sym cells/bias.sch cells/bias.sym: cells/bias_cells.py
@@ -27,7 +27,7 @@ cells/cmfb_v1.sch cells/cmfb_v1.sym: cells/cmfb_variants.py cells/cmfb.sch cells
 
 # Regenerate every generated file, schematics and test cases, whatever their dates
 generate:
-	$(MAKE) --always-make cells/mirror_array.sch cells/bias.sch cells/cmfb_v1.sch
+	$(MAKE) --always-make cells/mirror_array.sch layout/mirror_array_params.tcl cells/bias.sch cells/cmfb_v1.sch
 	cd tests/cases && $(PYTHON) make_cases.py
 
 # Netlist each leaf cell with xschem
@@ -43,6 +43,37 @@ $(NETLIST)/%.spice: cells/%.sch cells/%.sym
 # Run the measurement tests
 test:
 	$(PYTHON) -m pytest -v tests
+
+# Draw the mirror array in Magic (layout/mirror_array.tcl, its sizes from the params file that
+# cells/mirror_array.py writes) into build/layout: GDS, .mag, the placement report and Magic's
+# flat extraction, whose parallel fingers layout/merge_fingers.py merges into the netlist that
+# signoff simulates. Any Magic error fails the target.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT := $(BUILD)/layout
+
+.PHONY: layout layout-plot
+layout: $(LAYOUT)/mirror_array.gds $(LAYOUT)/mirror_array_extracted.spice
+
+$(LAYOUT)/mirror_array.gds $(LAYOUT)/mirror_array_fingers.spice &: layout/mirror_array.tcl layout/mirror_array_params.tcl
+	@mkdir -p $(LAYOUT)
+	@rm -f $(LAYOUT)/mirror_array.gds $(LAYOUT)/mirror_array_fingers.spice
+	@printf '%s\n' 'if {[catch {source layout/mirror_array.tcl} problem]} {puts "MAGIC ERROR: $$problem"; exit 1}' \
+	  'quit -noprompt' > $(LAYOUT)/run.tcl
+	PDK_ROOT=$(PDK_ROOT) magic -dnull -noconsole -rcfile $(MAGICRC) $(LAYOUT)/run.tcl < /dev/null > $(LAYOUT)/magic.log 2>&1 \
+	  || { tail -20 $(LAYOUT)/magic.log; echo "Magic failed; see $(LAYOUT)/magic.log"; exit 1; }
+	@if grep -E -i '^(error|unrecognized|unknown|can.t|couldn.t|cannot)|magic error' $(LAYOUT)/magic.log; then \
+	  echo "Magic reported an error; see $(LAYOUT)/magic.log"; rm -f $(LAYOUT)/mirror_array.gds; exit 1; fi
+	@test -s $(LAYOUT)/mirror_array.gds && test -s $(LAYOUT)/mirror_array_fingers.spice
+	@grep '^mirror_array:' $(LAYOUT)/magic.log
+
+$(LAYOUT)/mirror_array_extracted.spice: $(LAYOUT)/mirror_array_fingers.spice layout/merge_fingers.py
+	$(PYTHON) layout/merge_fingers.py $< $@
+
+# A small picture of the layout for the documents
+layout-plot: doc/figures/mirror_array_layout.png
+
+doc/figures/mirror_array_layout.png: $(LAYOUT)/mirror_array.gds layout/plot_layout.py
+	$(PYTHON_EXE) layout/plot_layout.py $< $@
 
 # Measure LU.b and the wide-line spacing on the drawn mirror array
 PYTHON_EXE ?= /opt/eda/bin/python3
