@@ -23,15 +23,15 @@
 # on vss) lies under every row, and vertical Metal1 rails at both sides join them: vss is
 # the one net on the substrate.
 #
-# The matched array: every finger (finger_w by finger_l, the feed's finger_w/2 centred on
-# the same line) sits on a slot of a uniform grid, rows y = -m..m, slots x = -hw..hw. A
+# The matched array: every finger (finger_w by finger_l) sits on a slot of a uniform
+# grid, rows y = -m..m, slots x = -hw..hw. A
 # slot between two devices is a break: no diffusion, a poly line over field, so the poly
 # is regular along each row. Each row ends in a break and a dummy finger whose gate,
 # source and drain are on vss. Each device's fingers are point twins, (x,y) with (-x,-y),
 # but for three fingers of each odd device, a kernel (-2s,ya) (s,yb) (s,yc) with
 # ya+yb+yc = 0 whose other-half device takes the mirror in x; a second odd class takes the
 # point mirror of both. Rows y and -y are stacked mirrored about row 0, and the kernels'
-# rows on an even pitch, so every weight, sink, standing sink and feed of each half has
+# rows on an even pitch, so every weight, sink, standing sink and feed device of each half has
 # its centroid at the array's centre; the single-finger limiters sit in row 0, each gate
 # line's pair centred. The largest weights fill the outer rows, a half a row, and the
 # small devices the rows of the kernels.
@@ -43,31 +43,32 @@ file mkdir $out
 
 # ------------------------------------------------------------------ devices
 
-# matched devices: name -> n (fingers) half kind(full|half) d g s
+# matched devices: name -> n (fingers) half d g s
 set devices [dict create]
-proc matched {name n half kind d g s} {
+proc matched {name n half d g s} {
     global devices
-    dict set devices $name [dict create n $n half $half kind $kind d $d g $g s $s]
+    dict set devices $name [dict create n $n half $half d $d g $g s $s]
 }
 # classes: {class half1-device half2-device}, two devices of one size
 set classes {}
 set nweights [llength $weight_fingers]
 for {set k 0} {$k < $nweights} {incr k} {
     set n [lindex $weight_fingers $k]
-    foreach h {1 2} { matched w${h}_$k $n $h full d$h g${h}_$k s${h}_$k }
+    foreach h {1 2} { matched w${h}_$k $n $h d$h g${h}_$k s${h}_$k }
     lappend classes [list weight$k w1_$k w2_$k]
 }
 foreach h {1 2} o {outn outp} {
-    matched sink$h $sink_fingers $h full $o d$h ssink$h
-    matched stand$h $standing_fingers $h full $o d$h sstand$h
-    matched feed$h $feed_fingers $h half fd$h d$h sfeed$h
+    matched sink$h $sink_fingers $h $o d$h ssink$h
+    matched stand$h $standing_fingers $h $o d$h sstand$h
+    matched feedt$h $feed_fingers $h fd$h d$h mfeed$h
+    matched feed$h $feed_fingers $h mfeed$h d$h sfeed$h
 }
-lappend classes {sink sink1 sink2} {stand stand1 stand2} {feed feed1 feed2}
+lappend classes {sink sink1 sink2} {stand stand1 stand2} {feedt feedt1 feedt2} {feed feed1 feed2}
 # the limiters: lim1a (to t1) and lim2a (to t2) on gate line d1, lim1b and lim2b on d2
-matched lim1a $limiter_fingers 1 full t1 d1 slim1a
-matched lim2a $limiter_fingers 1 full t2 d1 slim2a
-matched lim1b $limiter_fingers 2 full t1 d2 slim1b
-matched lim2b $limiter_fingers 2 full t2 d2 slim2b
+matched lim1a $limiter_fingers 1 t1 d1 slim1a
+matched lim2a $limiter_fingers 1 t2 d1 slim2a
+matched lim1b $limiter_fingers 2 t1 d2 slim1b
+matched lim2b $limiter_fingers 2 t2 d2 slim2b
 lappend classes {lim1 lim1a lim1b} {lim2 lim2a lim2b}
 
 # ------------------------------------------------------------------ placement
@@ -539,12 +540,10 @@ proc draw_row {row} {
         rect poly [expr {$px - $L / 2}] [expr {$y0 + $::poly_bottom}] [expr {$px + $L / 2}] [expr {$y0 + $wpoly + $::poly_over}]
     }
     foreach isl [dict get $row islands] {
-        # yoff lifts a narrow diffusion to the middle of the row's fingers
-        set yoff 0.0
         dict with isl {}
         set first [expr {$x - $L / 2}]
         set last [expr {$x + ($nf - 1) * $pitch + $L / 2}]
-        set d0 [expr {$y0 + $yoff}]
+        set d0 $y0
         rect $diff [expr {$first - $::sd_end}] $d0 [expr {$last + $::sd_end}] [expr {$d0 + $w}]
         # gates, with a poly head under the contact where the gate is short
         set ptop [expr {$y0 + max($w, $wpoly) + $::poly_over}]
@@ -613,7 +612,7 @@ proc slot_x {j} {
 }
 
 proc matched_row {y} {
-    global devices hw nslots L finger_w feed_finger_w finger_l
+    global devices hw nslots L finger_w finger_l
     set islands {}
     set polys [list [slot_x 1] [slot_x [expr {$nslots + 2}]]]
     lappend islands [island [slot_x 0] $L 1 $finger_w {vss vss} vss]
@@ -630,7 +629,6 @@ proc matched_row {y} {
         while {$x <= $hw && $place::cell($x,$y) eq $d} { incr x }
         set nf [expr {$x - $x1}]
         set info [dict get $devices $d]
-        set w [expr {[dict get $info kind] eq "half" ? $feed_finger_w : $finger_w}]
         # the lower half's segments are point mirrors of the upper half's
         set lower [expr {$y < 0 || ($y == 0 && $x1 > 0)}]
         set terms {}
@@ -638,11 +636,7 @@ proc matched_row {y} {
             set src [expr {($i % 2 == 0) != ($lower && $nf % 2 == 1)}]
             lappend terms [dict get $info [expr {$src ? "s" : "d"}]]
         }
-        set isl [island [slot_x [expr {$x1 + $hw + 2}]] $L $nf $w $terms [dict get $info g]]
-        # a half-width feed sits in the middle of the row's finger width, its channel
-        # centred where the others' are
-        dict set isl yoff [expr {($finger_w - $w) / 2.0}]
-        lappend islands $isl
+        lappend islands [island [slot_x [expr {$x1 + $hw + 2}]] $L $nf $finger_w $terms [dict get $info g]]
         dict lappend ::segments $d [list $y $x1 $nf]
     }
     return [dict create kind n islands $islands polys $polys Lpoly $L wpoly $finger_w gy $y]
@@ -1095,7 +1089,8 @@ set fh [open [file join $out mirror_array_placement.txt] w]
 puts $fh "mirror_array placement, written by layout/mirror_array.tcl"
 puts $fh "matched array: [expr {2 * $m + 1}] rows (y = -$m..$m) of $nslots slots (x = -$hw..$hw), slot pitch $pitch um"
 puts $fh "row y, its slots and its devices: . a break, 0-5 a weight of half 1 and A-F of half 2, s sink,"
-puts $fh "t standing sink, f feed, p and q the limiters to t1 and t2 (lower case on d1, upper case on d2)"
+puts $fh "t standing sink, f and e the feed's lower and upper devices, p and q the limiters to t1 and t2"
+puts $fh "(lower case on d1, upper case on d2)"
 for {set y $m} {$y >= -$m} {incr y -1} {
     set line ""
     for {set x [expr {-$hw}]} {$x <= $hw} {incr x} {
@@ -1106,6 +1101,7 @@ for {set y $m} {$y >= -$m} {incr y -1} {
             {^w\d_(\d+)$} { set c [expr {$h == 1 ? [lindex $mm 1] : [format %c [expr {65 + [lindex $mm 1]}]]}] }
             {^sink} { set c s }
             {^stand} { set c t }
+            {^feedt} { set c e }
             {^feed} { set c f }
             {^lim(\d)} { set c [expr {[lindex $mm 1] == 1 ? "p" : "q"}] }
             default { set c ? }

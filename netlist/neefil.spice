@@ -35,40 +35,39 @@ xc2n outn vss fine0 fine1 fine2 fine3 plate_c2
 .ends neefil_core
 
 * Integrating plates
-* The series rppd puts a zero near the code-10 mirror pole, R C near 2 ns at fine 15.
-* The pole falls with the tail current, so four binary segments, each shorted by an
-* NMOS switch on its fine bit, add resistance in equal steps as the fine code falls,
-* and the zero follows the pole down.
+* The series rppd puts a zero near the code-10 mirror pole of the drawn array (about
+* 32 MHz at tt), R C near 5 ns at fine 15. The pole falls with the tail current, so four
+* binary segments, each shorted by an NMOS switch on its fine bit, add resistance in
+* equal steps as the fine code falls, and the zero follows the pole down.
 .subckt plate_c1 top vss fine0 fine1 fine2 fine3
-* main segment, short enough that the top cutoff clears 10 MHz at ss_hot; each closed
-* switch leaves its on resistance in place of its segment
-* switches 20 um by 0.13 um: about 60 Ohm closed at a gate drive of 0.8 V, with little
-* junction load on the plate
-xr0 top r1 vss rppd w=2u l=1.25u m=1 b=0
-xr1 r1 r2 vss rppd w=2u l=0.55u m=1 b=0
-xs1 r1 fine0 r2 vss sg13_lv_nmos w=20u l=0.13u ng=4 m=1
-xr2 r2 r3 vss rppd w=2u l=1.1u m=1 b=0
-xs2 r2 fine1 r3 vss sg13_lv_nmos w=20u l=0.13u ng=4 m=1
-xr3 r3 r4 vss rppd w=2u l=2.2u m=1 b=0
-xs3 r3 fine2 r4 vss sg13_lv_nmos w=20u l=0.13u ng=4 m=1
-xr4 r4 plate vss rppd w=2u l=4.4u m=1 b=0
-xs4 r4 fine3 plate vss sg13_lv_nmos w=20u l=0.13u ng=4 m=1
+* Every segment and every switch resistance is 1.7 times the value the schematic's
+* 54 MHz pole needed, because the drawn array's wiring lowers the pole by that factor;
+* each closed switch leaves its on resistance (about 100 Ohm) in place of its segment
+xr0 top r1 vss rppd w=2u l=2.12u m=1 b=0
+xr1 r1 r2 vss rppd w=2u l=0.935u m=1 b=0
+xs1 r1 fine0 r2 vss sg13_lv_nmos w=11.8u l=0.13u ng=4 m=1
+xr2 r2 r3 vss rppd w=2u l=1.87u m=1 b=0
+xs2 r2 fine1 r3 vss sg13_lv_nmos w=11.8u l=0.13u ng=4 m=1
+xr3 r3 r4 vss rppd w=2u l=3.74u m=1 b=0
+xs3 r3 fine2 r4 vss sg13_lv_nmos w=11.8u l=0.13u ng=4 m=1
+xr4 r4 plate vss rppd w=2u l=7.48u m=1 b=0
+xs4 r4 fine3 plate vss sg13_lv_nmos w=11.8u l=0.13u ng=4 m=1
 * 57 um square, 4.9 pF
 xc plate vss cap_cmim w=57u l=57u m=1
 .ends plate_c1
 
 * Twice the capacitance, so half the resistance: 4 um wide resistors, switches twice as
-* wide; the smallest segment is held at the kit's 0.5 um minimum length
+* wide
 .subckt plate_c2 top vss fine0 fine1 fine2 fine3
-xr0 top r1 vss rppd w=4u l=1.05u m=1 b=0
-xr1 r1 r2 vss rppd w=4u l=0.51u m=1 b=0
-xs1 r1 fine0 r2 vss sg13_lv_nmos w=40u l=0.13u ng=8 m=1
-xr2 r2 r3 vss rppd w=4u l=1.03u m=1 b=0
-xs2 r2 fine1 r3 vss sg13_lv_nmos w=40u l=0.13u ng=8 m=1
-xr3 r3 r4 vss rppd w=4u l=2.05u m=1 b=0
-xs3 r3 fine2 r4 vss sg13_lv_nmos w=40u l=0.13u ng=8 m=1
-xr4 r4 plate vss rppd w=4u l=4.11u m=1 b=0
-xs4 r4 fine3 plate vss sg13_lv_nmos w=40u l=0.13u ng=8 m=1
+xr0 top r1 vss rppd w=4u l=1.78u m=1 b=0
+xr1 r1 r2 vss rppd w=4u l=0.867u m=1 b=0
+xs1 r1 fine0 r2 vss sg13_lv_nmos w=23.5u l=0.13u ng=8 m=1
+xr2 r2 r3 vss rppd w=4u l=1.76u m=1 b=0
+xs2 r2 fine1 r3 vss sg13_lv_nmos w=23.5u l=0.13u ng=8 m=1
+xr3 r3 r4 vss rppd w=4u l=3.48u m=1 b=0
+xs3 r3 fine2 r4 vss sg13_lv_nmos w=23.5u l=0.13u ng=8 m=1
+xr4 r4 plate vss rppd w=4u l=6.98u m=1 b=0
+xs4 r4 fine3 plate vss sg13_lv_nmos w=23.5u l=0.13u ng=8 m=1
 * 81 um square, 9.8 pF
 xc plate vss cap_cmim w=81u l=81u m=1
 .ends plate_c2
