@@ -36,7 +36,7 @@ xc2n outn vss fine0 fine1 fine2 fine3 plate_c2
 
 * Integrating plates
 * The series rppd puts a zero near the code-10 mirror pole of the drawn array (about
-* 32 MHz at tt), R C near 5 ns at fine 15. The pole falls with the tail current, so four
+* 32 MHz at tt), R C near 3.3 ns at fine 15. The pole falls with the tail current, so four
 * binary segments, each shorted by an NMOS switch on its fine bit, add resistance in
 * equal steps as the fine code falls, and the zero follows the pole down.
 .subckt plate_c1 top vss fine0 fine1 fine2 fine3
