@@ -18,3 +18,6 @@ xdut vdd 0 inp inn outp outn iref fine0 fine1 fine2 fine3 en0 en1 en2 en3 en4 en
 * Newton otherwise can fail, and the transient fallback stops before the common-mode
 * loops settle (up to 200 mV off vcm)
 .nodeset v(outp)=0.35 v(outn)=0.35 v(xdut.v1p)=0.35 v(xdut.v1n)=0.35
+* the trim lines at mid-supply too: with the drawn array, one trim sample at ss_cold fell
+* back to an unsettled transient operating point 46 mV off vcm without them
+.nodeset v(xdut.vc1)={vdd/2} v(xdut.vc1b)={vdd/2} v(xdut.vc2)={vdd/2} v(xdut.vc2b)={vdd/2}
