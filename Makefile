@@ -11,7 +11,7 @@ CORNER ?= tt
 # the specification's corners, read from its limits
 CORNERS = $(shell $(PYTHON) -c "import tomllib; print(*(c['name'] for c in tomllib.load(open('signoff/neefil.limits.toml', 'rb'))['corner']))")
 
-.PHONY: all generate netlist test sim presets signoff clean
+.PHONY: all generate netlist test sim presets crossings noise-budget signoff clean
 
 all: netlist
 
@@ -92,6 +92,24 @@ presets: netlist
 	for corner in $(CORNERS); do \
 	  signoff sim signoff/neefil.toml presets --corner $$corner --out $(BUILD)/presets_$$corner || exit 1; \
 	done
+
+# Run each block's shortest bench at the crossing corners, outside CI, and print every row
+CROSSINGS = $(shell $(PYTHON) -c "import tomllib; print(*(c['name'] for c in tomllib.load(open('benches/crossing_corners.toml', 'rb'))['corner']))")
+
+crossings: netlist layout
+	@test -n "$(CROSSINGS)" || { echo "no corners read from benches/crossing_corners.toml"; exit 1; }
+	@mkdir -p $(BUILD)/crossings
+	status=0; for corner in $(CROSSINGS); do \
+	  echo "crossing $$corner"; \
+	  signoff sim benches/crossings.toml ota cmfb startup ac --corner $$corner --out $(BUILD)/crossings/$$corner \
+	    > $(BUILD)/crossings/$$corner.log 2>&1 || status=1; \
+	  signoff sim benches/crossings_array.toml array --samples 0 --corner $$corner --out $(BUILD)/crossings/array_$$corner \
+	    > $(BUILD)/crossings/array_$$corner.log 2>&1 || status=1; \
+	done; grep -H '^row' $(BUILD)/crossings/*.log; exit $$status
+
+# Print the output noise of each device group at the top code, at tt
+noise-budget: netlist layout
+	signoff sim signoff/neefil.toml noise_budget --corner tt --out $(BUILD)/noise_budget
 
 # Run the whole sign-off
 signoff: netlist
