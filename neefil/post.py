@@ -236,6 +236,7 @@ def bench_noise(folder):
 
 
 # Device groups of the noise budget, first match wins: (group, path pattern)
+# An extracted array has no schematic device names, so its devices form one group
 NOISE_GROUPS = [
     ("input pairs", r"\.xgm\d\.xcore\.xm[12]\."),
     ("tails", r"\.xgm\d\.xcore\.xmt\.|\.xgm\d\.xmtx\."),
@@ -248,6 +249,7 @@ NOISE_GROUPS = [
     ("sinks", r"\.xgm\d\.xarray\.xm(sink|stand)"),
     ("limiters", r"\.xgm\d\.xarray\.xmlim"),
     ("enable inverters", r"\.xgm\d\.xarray\.xmi[pn]"),
+    ("extracted array", r"\.xgm\d\.xarray\."),
     ("cmfb", r"\.xcm[12]\."),
     ("bias and dac", r"\.x(bias|dac)\."),
     ("plates", r"\.xc[12][pn]\."),

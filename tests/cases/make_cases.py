@@ -264,7 +264,8 @@ def make_noise_budget(folder):
     print("wrote noise_budget/budget.txt")
     groups = {"input_pairs": 5e-5, "mirror_weights": 2e-5, "plates": 1e-5, "testbench": 2e-5}
     names = ["input_pairs", "tails", "pmos_mirrors", "trim_branches", "mirror_weights", "gate_switches",
-             "source_switches", "feeds", "sinks", "limiters", "enable_inverters", "cmfb", "bias_and_dac",
+             "source_switches", "feeds", "sinks", "limiters", "enable_inverters", "extracted_array", "cmfb",
+             "bias_and_dac",
              "plates", "testbench"]
     figures = [("vn_uv", total * 1e6), ("fc_hz", 1.38e7), ("generators", 6)]
     for name in names:
