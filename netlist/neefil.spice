@@ -36,22 +36,21 @@ xc2n outn vss fine0 fine1 fine2 fine3 plate_c2
 
 * Integrating plates
 * The series rppd puts a zero near the code-10 mirror pole of the drawn array (about
-* 32 MHz at tt), R C near 4 ns at fine 15. The pole falls with the tail current, so four
+* 32 MHz at tt), R C near 3.3 ns at fine 15. The pole falls with the tail current, so four
 * binary segments, each shorted by an NMOS switch on its fine bit, add resistance in
 * equal steps as the fine code falls, and the zero follows the pole down.
 .subckt plate_c1 top vss fine0 fine1 fine2 fine3
-* The drawn array's wiring lowers the pole by about 1.7 times, so the segments are 3 times
-* and the switch resistances 1.7 times what the schematic's 54 MHz pole needed. The main
-* segment is 2.7 times, held short by the top cutoff at ss_hot, which the zero lowers.
-* Each closed switch leaves its on resistance (about 100 Ohm) in place of its segment.
-xr0 top r1 vss rppd w=2u l=3.39u m=1 b=0
-xr1 r1 r2 vss rppd w=2u l=1.68u m=1 b=0
+* Every segment and every switch resistance is 1.7 times the value the schematic's
+* 54 MHz pole needed, because the drawn array's wiring lowers the pole by that factor;
+* each closed switch leaves its on resistance (about 100 Ohm) in place of its segment
+xr0 top r1 vss rppd w=2u l=2.12u m=1 b=0
+xr1 r1 r2 vss rppd w=2u l=0.935u m=1 b=0
 xs1 r1 fine0 r2 vss sg13_lv_nmos w=11.8u l=0.13u ng=4 m=1
-xr2 r2 r3 vss rppd w=2u l=3.37u m=1 b=0
+xr2 r2 r3 vss rppd w=2u l=1.87u m=1 b=0
 xs2 r2 fine1 r3 vss sg13_lv_nmos w=11.8u l=0.13u ng=4 m=1
-xr3 r3 r4 vss rppd w=2u l=6.73u m=1 b=0
+xr3 r3 r4 vss rppd w=2u l=3.74u m=1 b=0
 xs3 r3 fine2 r4 vss sg13_lv_nmos w=11.8u l=0.13u ng=4 m=1
-xr4 r4 plate vss rppd w=2u l=13.5u m=1 b=0
+xr4 r4 plate vss rppd w=2u l=7.48u m=1 b=0
 xs4 r4 fine3 plate vss sg13_lv_nmos w=11.8u l=0.13u ng=4 m=1
 * 57 um square, 4.9 pF
 xc plate vss cap_cmim w=57u l=57u m=1
@@ -60,14 +59,14 @@ xc plate vss cap_cmim w=57u l=57u m=1
 * Twice the capacitance, so half the resistance: 4 um wide resistors, switches twice as
 * wide
 .subckt plate_c2 top vss fine0 fine1 fine2 fine3
-xr0 top r1 vss rppd w=4u l=2.85u m=1 b=0
-xr1 r1 r2 vss rppd w=4u l=1.56u m=1 b=0
+xr0 top r1 vss rppd w=4u l=1.78u m=1 b=0
+xr1 r1 r2 vss rppd w=4u l=0.867u m=1 b=0
 xs1 r1 fine0 r2 vss sg13_lv_nmos w=23.5u l=0.13u ng=8 m=1
-xr2 r2 r3 vss rppd w=4u l=3.17u m=1 b=0
+xr2 r2 r3 vss rppd w=4u l=1.76u m=1 b=0
 xs2 r2 fine1 r3 vss sg13_lv_nmos w=23.5u l=0.13u ng=8 m=1
-xr3 r3 r4 vss rppd w=4u l=6.26u m=1 b=0
+xr3 r3 r4 vss rppd w=4u l=3.48u m=1 b=0
 xs3 r3 fine2 r4 vss sg13_lv_nmos w=23.5u l=0.13u ng=8 m=1
-xr4 r4 plate vss rppd w=4u l=12.6u m=1 b=0
+xr4 r4 plate vss rppd w=4u l=6.98u m=1 b=0
 xs4 r4 fine3 plate vss sg13_lv_nmos w=23.5u l=0.13u ng=8 m=1
 * 81 um square, 9.8 pF
 xc plate vss cap_cmim w=81u l=81u m=1
