@@ -88,26 +88,29 @@ T {About 130 kOhm each. They set the DC gain
 from output common mode to vctl - vctlb at 7 to 11.
 No DC current flows in them, so they add no offset.} 250 230 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/rppd.sym} 600 50 0 0 {name=R2a w=0.5u l=70u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 50 0 0 {name=R2a w=0.5u l=115u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 20 0 1 {name=l37 lab=vctl}
 C {lab_pin.sym} 600 80 0 1 {name=l38 lab=lag_a}
 
-C {sg13g2_pr/cap_cmim.sym} 600 150 0 0 {name=Ca model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 150 0 0 {name=Ca model=cap_cmim w=15u l=15u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 120 0 1 {name=l39 lab=lag_a}
 C {lab_pin.sym} 600 180 0 1 {name=l40 lab=sense_cm}
 
-C {sg13g2_pr/rppd.sym} 800 50 0 0 {name=R2b w=0.5u l=70u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 50 0 0 {name=R2b w=0.5u l=115u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 20 0 1 {name=l41 lab=vctlb}
 C {lab_pin.sym} 800 80 0 1 {name=l42 lab=lag_b}
 
-C {sg13g2_pr/cap_cmim.sym} 800 150 0 0 {name=Cb model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 150 0 0 {name=Cb model=cap_cmim w=15u l=15u m=1 spiceprefix=X}
 C {lab_pin.sym} 800 120 0 1 {name=l43 lab=lag_b}
 C {lab_pin.sym} 800 180 0 1 {name=l44 lab=sense_cm}
-T {Lag network. About 36 kOhm and 1 pF per side
-cut the gain to about 2.3 at 10 MHz. Node v1 carries
-three OTAs on C1, so its loop crosses over about four
-times higher than v2's, and the lower gain keeps 52
-degrees at ff_cold, code 10. The DC gain stays at 7 to 11.} 560 230 0 0 0.2 0.2 {}
+T {Upper lag section. About 59 kOhm and 0.34 pF per
+side put its zero near 8 MHz. With the lower section
+the gain falls from 7 to 11 at DC to about 2.8 at
+10 MHz in two steps, and the phase of vctl stays at
+30 to 38 degrees from 1 to 10 MHz. One section with a
+4.6:1 step put up to 43 degrees there, on the middle
+codes of the v1 loop. Returning the capacitors to
+sense_cm also speeds up the inner common-mode loop.} 560 230 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/cap_cpara.sym} 1000 50 0 0 {name=Cwa model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1000 20 0 1 {name=l45 lab=vctl}
@@ -118,6 +121,25 @@ C {lab_pin.sym} 1100 20 0 1 {name=l47 lab=vctlb}
 C {lab_pin.sym} 1100 80 0 1 {name=l48 lab=vss}
 T {Wire estimate to the
 trim branches.} 960 110 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/rppd.sym} 1300 50 0 0 {name=R3a w=0.5u l=190u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1300 20 0 1 {name=l89 lab=vctl}
+C {lab_pin.sym} 1300 80 0 1 {name=l90 lab=lower_a}
+
+C {sg13g2_pr/cap_cmim.sym} 1300 150 0 0 {name=C3a model=cap_cmim w=32u l=32u m=1 spiceprefix=X}
+C {lab_pin.sym} 1300 120 0 1 {name=l91 lab=lower_a}
+C {lab_pin.sym} 1300 180 0 1 {name=l92 lab=sense_cm}
+
+C {sg13g2_pr/rppd.sym} 1500 50 0 0 {name=R3b w=0.5u l=190u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1500 20 0 1 {name=l93 lab=vctlb}
+C {lab_pin.sym} 1500 80 0 1 {name=l94 lab=lower_b}
+
+C {sg13g2_pr/cap_cmim.sym} 1500 150 0 0 {name=C3b model=cap_cmim w=32u l=32u m=1 spiceprefix=X}
+C {lab_pin.sym} 1500 120 0 1 {name=l95 lab=lower_b}
+C {lab_pin.sym} 1500 180 0 1 {name=l96 lab=sense_cm}
+T {Lower lag section. About 97 kOhm and
+1.5 pF per side put its zero near 1.1 MHz,
+among the crossovers of the low codes.} 1260 230 0 0 0.2 0.2 {}
 
 T {Start-up charger} -440 400 0 0 0.3 0.3 {}
 T {At code 0 the trim branches carry tens of nA, too little to charge the plates after power-up.
