@@ -8,11 +8,14 @@ capacitors. Each OTA divides its pair current through a golden-ratio mirror arra
 (the coarse code, six enables), and a 4-bit tail DAC sets the pair current (the
 fine code). One common-mode loop holds each filter node.
 
-Every figure below comes from the xschem schematics with estimated wire loads,
-simulated by ``signoff sim`` one bench at one corner, at the commit that adds this
-page; the coarse- and fine-step rows of the top band and the stretch goals come from
-CI's ``signoff run`` on a clean clone on 2026-12-25. No figure comes from a drawn layout, because the mirror array is not drawn
-yet, and none from the model, which is not built yet.
+The mirror array of every OTA is drawn (see "Drawn mirror array" below). The
+tables of cutoffs and corner figures further down come from the first cut's
+schematics with estimated wire loads, simulated by ``signoff sim`` one bench at one
+corner, and the coarse- and fine-step rows of the top band and the stretch goals
+from CI's ``signoff run`` of that cut on 2026-12-25. They are kept as the record of
+the schematic. The figures on the extracted array, the worst at each row with its
+margin, are in the README's results table. No figure comes from the model, which
+is not built yet.
 
 Ports
 -----
@@ -303,10 +306,37 @@ corner at fine 15 (``hd3`` bench); the dynamic range is 44.0 dB at tt against
 50 dB (``noise`` bench). Both from CI's ``signoff run`` on a clean clone,
 2026-12-25, schematic.
 
+Drawn mirror array
+------------------
+
+.. image:: figures/mirror_array_layout.png
+
+One OTA's mirror array is drawn by ``layout/mirror_array.tcl`` in Magic, 160 um by
+233 um (37,344 um2). Both halves share 19 rows of 73 finger slots at a pitch of
+1.56 um, and every weight, sink, standing sink and feed device of each half has its
+centroid at the array's centre, with a dummy finger at each row's end and a
+substrate tie row under every row. The gate and source switches, the pull-downs,
+the cascodes and the enable inverters sit in rows below the array. The layout has
+zero DRC errors and matches the schematic in LVS, and its extraction (capacitance
+only, parallel fingers merged into 97 devices) is what every filter bench
+simulates (``signoff run`` of the mirror array, 2026-12-25). The project's own check gives 7.68 um for the farthest N+ from a
+substrate tie (LU.b allows 20 um) and finds no wide line closer to a neighbour
+than the kit allows (``make kit-rules``).
+
+The array alone keeps its ten coarse steps within 5.9 % of 1.618 in the worst of
+30 mismatch samples at tt, and its code-10 pole is 31 MHz at tt (``array`` bench,
+extracted, CI's ``signoff run`` on a clean clone, 2026-12-25). Each diode node carries about
+470 fF of wiring, which lowers that pole from 54 MHz on the schematic, and the top
+band peaks by up to 1.9 dB at ff_hot. The rows that the drawn array misses are
+stated in the README and in the pending list.
+
+The picture is drawn from the GDS by ``layout/plot_layout.py`` (``make
+layout-plot``).
+
 Open items
 ----------
 
 The rows still open, and the parts not built yet, are listed with their reasons in
 the sign-off's pending list (``signoff/pending``), which CI prints. The model, the
-tuning logic, the layout of the mirror array and the planted faults are among
-them.
+tuning logic and their planted faults are among them, and so are the rows that the
+drawn mirror array misses.

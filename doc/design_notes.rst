@@ -336,3 +336,229 @@ than 0.001 dB. The integrated noise at tt stayed at 221.8 uV and HD3 at ff_cold,
 fine 0 at -41.9 dBc. With the fix, the ``trim`` bench (``signoff sim``, 30 samples
 at each of ff_cold, ff_hot and ss_cold) held the output common mode within 4.8 mV
 of ``vcm``.
+
+
+Passband gain under mismatch
+----------------------------
+
+The ``gain`` bench takes the gain at fc/10 at code 10, fine 15 and at code 0,
+fine 0 in 30 fixed-seed mismatch samples at tt. The first cut gave a mean of
+0.196 dB and a sigma of 0.070 dB at code 10 (0.41 dB at three sigma, met), and a
+mean of 0.273 dB and a sigma of 0.239 dB at code 0 (1.00 dB, missed against
+0.5 dB) (``signoff sim`` of ``gain``, schematic, seed 1). A second draw (seed 2)
+gave 0.249 dB at code 0.
+
+Runs with the mismatch switched off (``mm_ok=0``) in every device but one group
+split the code-0 sigma as follows (15 samples each, schematic, tt):
+
+=====================================================  ===============
+Devices with mismatch                                  sigma at code 0
+=====================================================  ===============
+mirror array                                           0.205 dB
+feed devices alone (5 half-width fingers, 5.8 um2)     0.162 dB
+ota_core (pairs, tails, PMOS mirrors, trim branches)   0.088 dB
+limiters                                               0.067 dB
+weights, switches and cascodes                         0.030 dB
+cmfb, bias, DAC and plates                             0.003 dB
+=====================================================  ===============
+
+At code 0 every output device runs in weak inversion at about 80 nA a unit,
+where the current error is the threshold error over n U_T and does not shrink
+with overdrive. The DC gain is gm1/gm4, so it takes the full mismatch of the
+feed, sink and standing-sink devices of two OTAs. The kit's NMOS threshold
+mismatch of 3.9 mV um makes the 5.8 um2 feed alone about 4.6 % (one sigma).
+Attempts:
+
+1. Feed, sink and standing sink at L = 2.2 um with four times the area and the
+   same W/L: the code-0 sigma fell to 0.157 dB, but the longer devices carry
+   1.4 times (code 10) to 1.9 times (code 0) the current of the 1.1 um fingers,
+   so the bottom cutoff rose to 119 kHz and the coarse step at fine 15 missed
+   (8.04 %) (``ac`` and ``gain``, schematic, tt). A ratio between unlike
+   fingers moves with the inversion level, so this was not kept.
+2. Feed, sink, standing sink and limiters as stacks of two unit fingers in
+   series, four times the area at the same ratio: sigma 0.205 dB at code 0 and
+   a mean of 0.51 dB, because the stacks also raise the output resistance, and
+   the extra gate area on the diode node lowered the code-10 mirror pole so that
+   the response peaked by 0.71 dB at tt.
+3. The feed alone as a stack of two 5-finger unit devices (23 um2): the feed's
+   own share fell from 0.162 dB to 0.080 dB, and the whole code-0 sigma to
+   0.256 dB (seed 1) and 0.188 dB (seed 2), against 0.239 dB and 0.249 dB for
+   the first cut. The remaining share sits in the sinks, the PMOS mirrors and
+   the limiters, each of which needs about four times its area as well.
+
+Meeting 0.5 dB at three sigma at code 0 needs the code-0 sigma near 0.15 dB with
+the mean centred, which takes about four times the gate area of every output
+device on the diode node. At code 10 that adds about 0.6 pF to a node of about
+1 pF and moves the mirror pole from about 65 MHz to about 40 MHz. The series
+resistors of the plates would have to follow, and the peaking, the 9 to 10 step
+and the fine steps all move with them. The row ``gain_spread_bottom`` therefore
+stays on the pending list with its best figure. A topology in which gm1 and gm4
+share one mirror array (two input pairs into the same diode nodes) would make
+the DC gain a ratio of the pairs alone, and is left to a later revision.
+
+
+Drawn mirror array
+------------------
+
+The array is drawn by ``layout/mirror_array.tcl`` from the sizes that
+``cells/mirror_array.py`` writes, so the schematic and the layout cannot drift
+apart. Failures met while drawing it, with cause and fix:
+
+1. Magic extracts every finger as its own device (about 2,700), and its own merge
+   writes ``m=``, which gives all fingers of a device one mismatch draw.
+   ``layout/merge_fingers.py`` merges each set of parallel fingers into one device
+   of ``ng`` fingers, and the configurations sign off on that netlist through
+   their ``extracted`` key (97 devices).
+2. ``box values`` takes microns once ``units microns`` is set, so the first drawing
+   came out 100 times too large and Magic ran out of memory writing the GDS.
+3. ``save`` with a path renamed the top cell to that path. The script saves and
+   writes by name from inside ``build/layout``.
+4. The gate strip of a single 0.13 um finger and the vdd via pad broke M1.d and
+   M2.d (minimum area) and were widened.
+5. Tcl divided integer sizes as integers (3/2 = 1), so the gate switches folded to
+   2 um instead of 3 um and LVS failed. Every division now takes ``double()``.
+6. Some dummy gate stubs missed their tie row once rows were mirrored about row 0,
+   so they floated and LVS failed. They now reach the tie row wherever it lands.
+7. The centroids were exact on the slot grid but not in microns until rows y and
+   -y were stacked as mirror images and the kernels' rows evenly spaced.
+8. The first cut had 857 fF and 909 fF of wiring on ``d1`` and ``d2``, mainly from
+   neighbouring Metal2 tracks and Metal3 columns and from ``d1`` beside ``d2``.
+   Spreading the tracks, placing ``d1`` and ``d2`` at opposite ends of each band
+   with a free level beside them and free neighbours for their columns brought
+   them to 453 fF and 474 fF, at about 13 % of the area.
+9. Magic prints errors and carries on. ``make layout`` runs the script under
+   ``catch``, searches the log and deletes the GDS on any error.
+10. The ``array`` bench first drove both halves in phase, which hid the 21 fF
+    between ``d1`` and ``d2``. It now drives them in opposite phase.
+
+Mirror pole after extraction
+----------------------------
+
+The schematic had carried 20 fF on each diode node. The drawn array puts about
+470 fF of wiring on each, and the gate lines of the weights carry 100 fF to 530 fF
+more, much of it coupled to the diode nodes. The code-10 pole of the array alone
+fell from 53.5 MHz (schematic, no wire loads) to 32.3 MHz at tt, and from 44.4 MHz
+to 26.8 MHz at ff_hot (``array`` bench, ``signoff sim --samples 0``). In the filter
+the excess phase of one OTA at the code-10 cutoff rose from 21 to 32 degrees at
+ff_hot (``ota`` bench, schematic against extracted array), and the top band peaked
+by 3.1 dB at ff_hot against 0.43 dB on the schematic (``ac`` bench, extracted
+array, plate resistors 1.2 times the first cut). Attempts:
+
+1. Plate resistors 1.6 times the first cut: 2.21 dB at ff_hot.
+2. Plate resistors 1.75 times the first cut: 1.93 dB at ff_hot, while the fixed
+   on-resistance of the closed segment switches kept the fine-15 resistance from
+   following.
+3. Every segment and every switch resistance 1.7 times the first cut (switches
+   narrowed by the same factor): 2.05 dB at ff_hot, 0.34 dB at tt and 0.13 dB at
+   ss_hot, with the channel select at 26.7 dB at tt. The full ``signoff run``
+   on it also missed the coarse steps under mismatch (9.05 %, the step from code
+   9 to 10 at fine 8) and HD3 at ff_cold, fine 0 (-38.2 dBc, with the response
+   peaking 0.52 dB there).
+4. The four switched segments 1.8 times attempt 3 and the main segment 1.6 times:
+   the peaking at ff_hot fell to 0.33 dB at fine 0 and 0.77 dB at fine 15, with
+   the top cutoff at ss_hot at 10.37 MHz (``ac``, extracted array). The full run,
+   however, over-compensated fine 0: the channel select fell to 17.4 dB at tt
+   (the ``main`` bench runs at fine 0), the coarse steps at fine 0 reached 11.9 %
+   at ff_cold and HD3 at ff_cold -40.0 dBc. A main segment twice attempt 3's gave
+   0.57 dB at ff_hot but left the top cutoff at 10.09 MHz. The plates were
+   returned to attempt 3, which is what the filter now carries.
+
+Removing the wiring capacitance of the diode nodes from the extracted netlist
+(diagnosis only) brought ff_hot back to 0.63 dB, and removing that of the gate
+lines to 0.86 dB. The series zero R C scales with the passives, which are at
+their lowest at ff_hot (bcs), while the pole is at its lowest hot, so a passive
+zero that suits tt leaves ff_hot under-compensated and one that suits ff_hot
+over-compensates ss_hot, where the top cutoff is only 6 % clear of 10 MHz. The
+peaking at ff_hot at fine 15 needs either about half the wiring on the diode nodes
+or a zero that tracks the transistors (for example a triode MOS resistor biased
+from the diode current), and stays on the pending list.
+
+The same run showed one trim sample at ss_cold 46 mV off ``vcm``: its operating
+point failed every gmin and source stepping and fell back to an unsettled
+transient operating point. A ``.nodeset`` of the four trim lines at mid-supply in
+the fixture made all 30 samples converge, with the common-mode error at 4.8 mV or
+less (``trim``, extracted array, ss_cold).
+
+
+Noise budget
+------------
+
+The ``noise_budget`` bench (``make noise-budget``) integrates every noise
+generator of every device from 1 kHz to twice the cutoff at the top code, fine 15,
+and sums them by device group. The generators add up to the total within 1 %, or
+the bench fails. At tt:
+
+=====================  ==================  =====================
+Group                  Schematic (uV rms)  Share of the power
+=====================  ==================  =====================
+input pairs            114.6               29.9 %
+PMOS mirrors           103.0               24.2 %
+mirror weights         98.1                21.9 %
+sinks and standing     51.8                6.1 %
+feed stacks, cascodes  50.6                5.8 %
+gate switches          45.1                4.6 %
+trim branches          33.4                2.5 %
+limiters               27.4                1.7 %
+source switches        23.5                1.3 %
+testbench sources      21.1                1.0 %
+plate resistors        19.4                0.9 %
+cmfb, bias and DAC     0.2                 0.0 %
+total                  209.5               100 %
+=====================  ==================  =====================
+
+These figures come from ``signoff sim --schematic`` of ``noise_budget`` (the
+mirror array as its schematic, with the drawn array's plate resistors, cutoff
+12.0 MHz). On the extracted array the total is 226.1 uV at a cutoff of 14.1 MHz,
+of which the array's devices, which the extraction names without their schematic
+groups, give 145.8 uV (41.6 %) and the rest splits as on the schematic
+(``signoff sim`` of ``noise_budget``). The plan's 11 to 12 kT/C1 left the OTA 35 %
+of the pairs' noise power beyond the pairs, while the mirror chain adds more than
+twice the pairs' share. The first cut's analysis and three attempts stand (see
+"Integrated noise"), and the row stays on the pending list.
+
+
+Crossing corners
+----------------
+
+``make crossings`` runs the ``ota``, ``cmfb``, ``startup`` and ``ac`` benches of
+the filter and the ``array`` bench of the drawn array at four corners beyond the
+locked five (extracted array, every other cell schematic). Its last run gave:
+
+===========  =======  ====  ==========  ========  =======================================
+Corner       Process  vdd   Temp (C)    Passives  Rows missed (figure)
+===========  =======  ====  ==========  ========  =======================================
+ss_cold_hv   ss       1.32  -40         wcs       none
+ff_hot_lv    ff       1.08  85          bcs       ``butterworth`` (0.68 dB),
+                                                  ``fine_step_top`` (10.7 %),
+                                                  array step error 8.5 % (code 0 to 1)
+ss_hot_bcs   ss       1.08  85          bcs       ``fine_step_top`` (11.4 %)
+ff_cold_wcs  ff       1.32  -40         wcs       none
+===========  =======  ====  ==========  ========  =======================================
+
+The least margins elsewhere were ``cmfb_middle_codes`` at 45.3 degrees
+(ff_cold_wcs), ``gain_bottom`` at -0.45 dB (ss_hot_bcs), ``butterworth`` at
+0.45 dB (ss_hot_bcs), the bottom cutoff at 70.9 kHz and the top cutoff at
+12.8 MHz. Start-up stayed within 39 us at both supply ends. The peaking at
+ff_hot_lv is the locked ff_hot case at the low supply, and the fine steps are the
+DAC's first step, both on the pending list. The array's 8.5 % at ff_hot_lv is the
+code 0 to 1 step, where the off weights' leakage at 85 C is largest; the schematic
+gives the same figure at ff_hot, and the row ``array_step`` takes tt only, so the
+case is listed here rather than held by a row.
+
+
+Feed stack
+----------
+
+The feed stack of attempt 3 under "Passband gain under mismatch" is kept,
+because the stack also widens the tuning range. At code 0 its two unit devices
+see less drain-induced current than the half-width fingers, and at code 10 more,
+so the bottom cutoff at ff_cold is 86.4 kHz and the top cutoff at ss_hot
+10.99 MHz on the extracted array (``signoff run``, extracted array, plates of
+attempt 3 under "Mirror pole after extraction"), where the half-width feed gave
+100.7 kHz and 10.61 MHz. The weaker source path at code 0 leaves the trim less
+room: in the 30 samples at ff_cold three draws end more than 20 mV from ``vcm``
+(worst 38.0 mV, with the v2 trim steered 446 mV to its limit), against 5.6 mV for
+the first cut, so the row ``trim_common_mode`` stands on the pending list. A
+smaller standing sink would restore the room but lowers gm by about 8 % and the
+top cutoff with it, and a larger limiter dumps more current than the power limit
+leaves.

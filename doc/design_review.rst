@@ -90,8 +90,9 @@ Findings on the plan
        breaks the CI time.
      - medium
      - Merged parallel fingers in the extracted netlist.
-     - Open. The mirror array is not drawn yet, and the item stands in
-       ``signoff/pending``.
+     - ``layout/merge_fingers.py`` merges Magic's 2,712 fingers into 97
+       devices, and both configurations sign off on that netlist (``extracted``),
+       which signoff matches against the schematic and Magic's capacitance.
 
 Findings on the first changes
 -----------------------------
@@ -281,3 +282,68 @@ Cases read against the plan later
      - Four binary resistor segments switched by the fine bits, and the coarse
        steps checked at fine 0 and 15 as well.
      - Rows ``coarse_step_fine_edges`` and ``coarse_step_fine_top``.
+
+Review of the first cut
+-----------------------
+
+The first cut was read from its netlists and benches, from ``signoff run`` on a
+clean clone (schematic) and from the same benches at corners beyond the locked
+five. Each case below names the run or row that covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R11
+     - At code 0 only tens of nA charge the 10 pF output plates, so at ss, 1.32 V,
+       -40 C the output common mode takes 125 us to come within 20 mV of ``vcm``.
+     - high
+     - A start-up charger in each ``cmfb`` that turns on only 45 to 70 mV or more
+       below ``vcm``. The worst start-up is now 37.0 us (ss_cold, 1.32 V, extracted array).
+     - Rows ``startup`` and ``startup_supply_ends`` (both supply ends, every
+       corner). ``make presets`` records the recovery from either rail.
+   * - R12
+     - The passband gain rests on an 8 % gm offset, and at code 0 the
+       weak-inversion output devices spread it by a sigma of 0.24 dB.
+     - high
+     - The feed is a stack of two unit devices (four times the area of the
+       half-width fingers). Three attempts are recorded in the design notes. The
+       code-0 spread stays above 0.5 dB at three sigma, and the row is pending.
+     - Rows ``gain_spread_top`` and ``gain_spread_bottom`` (``gain`` bench, 30
+       samples at tt, mean plus and minus three sigma).
+   * - R13
+     - The diode nodes of an array of over 1,200 fingers carry much more wiring
+       than the schematic's 20 fF.
+     - high
+     - The drawn array carries about 470 fF on each diode node, and the code-10
+       pole fell from 53.5 MHz to 32.3 MHz at tt. The plate resistors were raised
+       for it, and the wires between the core and the array are estimated in the
+       OTA netlist. The rows that the drawn array still misses stand in the
+       pending list, with the analysis in the design notes.
+     - Every filter row, on the extracted array. The README gives each row's
+       worst figure on the schematic and on the extracted array.
+   * - R14
+     - The pairs alone give 8.4 kT/C1, and the mirror chain adds about 2.6 times
+       that, so 150 uV needs about 2.2 times the capacitance and gm.
+     - medium
+     - None within this OTA and the power limit. The budget by device group is
+       in the design notes.
+     - Row ``noise`` (pending), on the extracted array. The ``noise_budget``
+       bench (``make noise-budget``) prints each group.
+   * - R15
+     - The rows run only at the five locked corners, and the common-mode margin
+       only at the code ends.
+     - medium
+     - The v1 loop kept only 41.4 degrees at code 0, fine 15, ff_cold. Node v1's
+       amplifier now has two lag sections, and the worst margin over the nine
+       codes is 47.2 degrees at the locked corners and 45.3 degrees at
+       ff_cold_wcs. The crossings found the peaking at ff_hot_lv and the fine
+       steps (both pending) and the array's code 0 to 1 step at ff_hot_lv
+       (listed in the design notes).
+     - ``make crossings`` (table in the design notes), and row
+       ``cmfb_middle_codes`` at codes 0, 5 and 10 by fine 0, 8 and 15.

@@ -67,12 +67,13 @@ The datasheet is in `doc/datasheet.rst`, the design notes in
 | Path | Contents |
 | --- | --- |
 | `cells/` | leaf cells as xschem schematics and symbols: `ota_core`, `mirror_array`, `cmfb`, `cmfb_v1`, `fine_dac`, `bias` |
-| `cells/mirror_array.py`, `cells/bias_cells.py`, `cells/cmfb_variants.py` | scripts that type out the regular schematics (`mirror_array`, `fine_dac`, `bias`) and derive `cmfb_v1` from `cmfb`; their outputs are committed beside them |
+| `cells/mirror_array.py`, `cells/bias_cells.py`, `cells/cmfb_variants.py` | scripts that type out the regular schematics (`mirror_array`, `fine_dac`, `bias`) and derive `cmfb_v1` from `cmfb`; their outputs are committed beside them, and `mirror_array.py` also writes the layout's sizes (`layout/mirror_array_params.tcl`) |
+| `layout/` | the Magic script that draws the mirror array, the merge of its extracted fingers, the kit-rule script (LU.b and wide-line spacing) and the layout picture's script |
 | `netlist/` | hand-written SPICE above the cells: the OTA and the filter with its integrating plates |
 | `benches/` | plain ngspice decks, one per bench |
 | `neefil/` | Python measurements (cutoff, gain, peaking, steps, overlap, HD3, noise, settling) and the post scripts of the benches |
-| `tests/` | tests of the measurements, with known-answer inputs in `tests/cases/` (typed out by `tests/cases/make_cases.py`) |
-| `signoff/` | the sign-off configuration, its copy of the locked limits, and the pending list |
+| `tests/` | tests of the measurements, the finger merge and the kit-rule script, with known-answer inputs in `tests/cases/` (typed out by `tests/cases/make_cases.py`, and shapes typed for the kit rules), and the planted faults in `tests/faults/` |
+| `signoff/` | the sign-off configurations of the filter and of the drawn mirror array, their copies of the locked limits, and the pending list |
 | `doc/` | datasheet, design notes, design review and the datasheet's plots (`doc/plots.py` draws them) |
 
 The filter's top level is the subcircuit `neefil` in `netlist/neefil.spice`:
@@ -89,9 +90,11 @@ The filter's top level is the subcircuit `neefil` in `netlist/neefil.spice`:
 
 ## Tools
 
-The project needs ngspice, xschem with the IHP SG13G2 kit under `$PDK_ROOT`, GNU
-make, Python 3 with numpy, scipy and pytest (matplotlib for the datasheet plots),
-and `signoff`, the sign-off command installed on the machine. `signoff` is the
+The project needs ngspice, xschem and Magic with the IHP SG13G2 kit under
+`$PDK_ROOT`, Netgen and KLayout, a Python with the `klayout` module as
+`$PYTHON_EXE` (default `/opt/eda/bin/python3`), GNU make, Python 3 with numpy,
+scipy and pytest (matplotlib for the datasheet plots), and `signoff`, the sign-off
+command installed on the machine. `signoff` is the
 project's sign-off: it runs every bench at every corner and holds each figure to
 the specification. Only a run whose last line is `SIGNOFF PASS` is signed off.
 
@@ -100,10 +103,15 @@ the specification. Only a run whose last line is `SIGNOFF PASS` is signed off.
 | Command | What it does |
 | --- | --- |
 | `make netlist` | netlists every leaf cell with xschem into `build/netlist` |
+| `make layout` | draws the mirror array in Magic into `build/layout` and merges its extracted fingers |
+| `make kit-rules` | measures LU.b and the wide-line spacing on the drawn array |
+| `make layout-plot` | draws the layout picture `doc/figures/mirror_array_layout.png` |
+| `make crossings` | runs each block's shortest bench at the crossing corners (outside CI) |
+| `make noise-budget` | prints the output noise of each device group at the top code, tt |
 | `make test` | runs the tests of the measurements (`python3 -m pytest -v tests`) |
 | `make sim BENCH=ac CORNER=tt` | runs one bench at one corner while designing |
 | `make presets` | records the recovery from outputs preset at `vss` and at `vdd`, at every corner |
-| `make signoff` | runs the whole sign-off |
+| `make signoff` | runs the whole sign-off of the filter |
 | `.ci/run` | what CI runs: installs the packages, builds from source, runs the tests, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 
 The test command is `make test`.
