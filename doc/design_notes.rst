@@ -562,3 +562,128 @@ the first cut, so the row ``trim_common_mode`` stands on the pending list. A
 smaller standing sink would restore the room but lowers gm by about 8 % and the
 top cutoff with it, and a larger limiter dumps more current than the power limit
 leaves.
+
+
+Common-mode loop at the middle codes
+------------------------------------
+
+The ``cmfb`` bench runs both common-mode loops at coarse codes 0, 5 and 10 by fine
+codes 0, 8 and 15, and the row ``cmfb_middle_codes`` holds the least of those
+margins to 45 degrees. With one lag section in ``cmfb_v1`` the v1 loop kept
+56.8 degrees or more at the code ends, but fell to 43.5 degrees at ss_cold (code 0,
+fine 15), 45.6 degrees at tt (code 0, fine 15) and 46.8 degrees at ff_hot (code 5,
+fine 15). The same deck run over all eleven coarse codes by fine 0, 4, 8, 12 and 15
+found lower margins between the sampled codes: 42.8 degrees at tt (code 2, fine 15),
+42.9 degrees at ss_cold (code 1, fine 15) and 43.3 degrees at ff_hot (code 3,
+fine 15).
+
+The deck also recorded the amplifier's gain to ``vctl - vctlb`` and, with a test
+current into both lines, its output impedance. At tt that impedance fits within
+about 1 % to 100 kOhm at DC, the lag section (32 kOhm and 0.96 pF, so a pole near
+1.3 MHz and a zero near 5.2 MHz) and 147 fF of trim gates on each line at code 10.
+The section's phase dip, and above its zero the pole of the trim gates against the
+24 kOhm that remain, hold the lag of the control lines at 30 to 40 degrees from
+1 MHz up to 27 MHz, where code 10, fine 15 crosses over (tt). Only code 0, fine 0,
+at 0.47 MHz, sees less (17 degrees). The trim path adds about 9 degrees of lag at
+code 0, while the plates' series resistors give it 14 to 21 degrees of net lead at
+code 10, so the codes between them keep the least margin. At code 2, fine 15 the
+control lines take 40.2 degrees, the amplifier 1.3 degrees and the trim path
+5.7 degrees.
+
+A model of the loop showed that one section cannot cure this at the present
+0.94 pF per side. The model takes each code's measured amplifier transconductance
+and trim path and replaces the output impedance by a candidate network (fitted to
+the deck with the schematic mirror array, 55 codes, every corner). The best single
+section reached 41.8 degrees, and one with 3.8 pF per side 48.9 degrees. Two
+sections that take the gain step in two parts reached 52.9 degrees with 1.9 pF per
+side in all.
+
+One design attempt was made, and it is the fix. R2a and Ca (R2b and Cb on the other
+side) became 115 um and 15 um square, about 59 kOhm and 0.34 pF with the zero near
+8 MHz. A lower section was added on each side, R3a with C3a of 190 um and 32 um
+square, about 97 kOhm and 1.5 pF with the zero near 1.1 MHz. No DC current flows in
+either section, so the DC gain of 7 to 11, the operating point and the trim lines
+stay as they were. On the deck with the schematic mirror array, before the feed
+stack, the least margin over the 55 codes rose from 40.2 to 51.2 degrees
+(ff_cold). The table gives the margins with the drawn array. The nine-code figures
+before the fix come from the ``cmfb`` deck that ``signoff sim`` writes, run in
+ngspice with the former cell, and after it from ``signoff sim``. The 55-code
+figures come from that deck extended to the 55 codes, v1 loop only, run once with
+each cell. All are on the extracted array with every other cell schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Nine codes, before (deg)
+     - Nine codes, after (deg)
+     - 55 codes, before (deg)
+     - 55 codes, after (deg)
+     - Code ends, before (deg)
+     - Code ends, after (deg)
+   * - tt
+     - 45.6
+     - 54.3
+     - 42.8
+     - 54.3
+     - 58.7
+     - 56.2
+   * - ss_cold
+     - 43.5
+     - 54.2
+     - 42.9
+     - 54.2
+     - 57.4
+     - 55.2
+   * - ff_hot
+     - 46.8
+     - 54.1
+     - 43.3
+     - 53.5
+     - 56.8
+     - 54.1
+   * - ss_hot
+     - 56.9
+     - 62.6
+     - 53.2
+     - 62.6
+     - 68.0
+     - 65.7
+   * - ff_cold
+     - 54.5
+     - 55.1
+     - 54.5
+     - 55.1
+     - 57.5
+     - 55.1
+
+The code ends give up 2.2 to 2.7 degrees, because the gain at the code-10 crossover
+is a little higher. The least margin of the v2 loop moves by less than 0.01 degrees
+and is 57.7 degrees (ff_hot, code 5, fine 15). At ff_cold, codes 0 to 5 run with
+the v1 trim steered about 100 mV off balance with the drawn array (see "Feed
+stack"). The loop there has a DC gain near 10 and crosses over near its own pole,
+so codes 0 to 3 show margins of up to 103 degrees.
+
+At the crossings, ff at 1.08 V gives 51.9 degrees at 85 C and 53.8 degrees at
+-40 C, against 44.4 and 45.2 degrees with the former cell (``signoff sim`` with
+``--at vdd=1.08``). The least margins of ss_cold_hv (47.6 degrees) and ff_cold_wcs
+(45.3 degrees) are at code 10, fine 8, where the loop crosses over at about 56 MHz,
+above its fine-15 crossover, and the former cell gives the same within
+0.1 degrees.
+
+Nothing else moved in steady state. Each pair below is one deck run with the former
+cell and with the fix, or ``signoff sim`` with the fix, on the extracted array:
+
+* Power at tt stayed at 1.127 mW.
+* The cutoffs of the ``ac`` bench at tt and ff_hot moved by less than 0.005 %, and
+  the gains and the peaking by less than 0.0001 dB.
+* The integrated noise at tt stayed at 228.1 uV, and the cmfb group of
+  ``noise_budget`` gives 3.0 uV of its 226.1 uV.
+* Start-up at both supply ends moved by less than 0.005 us at every corner, and
+  lies between 18.4 us (ff_hot, 1.08 V) and 37.0 us (ss_cold, 1.32 V).
+* The ``trim`` bench (30 samples) kept the control lines 281 mV or more from the
+  rails at ff_cold, ff_hot and ss_cold. Its common-mode error was 8.9 mV at ff_hot,
+  4.8 mV at ss_cold and 38.0 mV at ff_cold, against 39.0 mV for the former cell in
+  the same samples (see "Feed stack"). The samples differ slightly because the four
+  added passives take mismatch draws of their own, so the devices netlisted after
+  them draw other values.
