@@ -27,35 +27,74 @@ code).
 Each OTA (`netlist/ota.spice`) is an `ota_core` (PMOS input pair, 38-finger tail
 from `vtail`) on a `mirror_array` that divides each pair drain current by the
 golden ratio per coarse step. Each integrating plate is a kit `cap_cmim` behind a
-kit `rppd` cut into four segments switched by the fine bits.
+kit `rppd` cut into four segments switched by the fine bits. The mirror array is
+drawn common-centroid in Magic (`layout/mirror_array.tcl`), and every filter bench
+simulates its extracted netlist.
 
-Results at tt, from CI's `signoff run` on a clean clone, 2026-12-25, all on the
-schematic (no layout is extracted yet):
+## Results
 
-| Row | Figure at tt | Limit |
-| --- | --- | --- |
-| Bottom cutoff, code 0, fine 0 (`ac`) | 61.4 kHz | 100 kHz or less |
-| Top cutoff, code 10, fine 15 (`ac`) | 13.81 MHz | 10 MHz or more |
-| Least band overlap (`ac`) | 29.7 % | 5 % or more |
-| Coarse step error, 30 mismatch samples, fine 8 (`steps`) | 5.7 % | 8 % or less |
-| Peaking above the fc/10 gain (`ac`) | 0.02 dB | 0.5 dB or less |
-| Passband gain, code 10 and code 0 (`ac`) | 0.35 dB, 0.30 dB | within 0.5 dB |
-| HD3, 100 mVpp at fc/4, fine 0 and 15 (`hd3`) | -44.1 dBc, -56.4 dBc | -40 dBc or less |
-| Channel select, fc/4 tone over a 4 fc blocker (`main`) | 23.4 dB | 22 dB or more |
-| Integrated output noise, code 10, fine 15 (`noise`) | 224 uV, **missed** | 150 uV or less |
-| Power, code 10, fine 15 (`power`) | 1.12 mW | 1.2 mW or less |
-| OTA fine span (`ota`) | 2.23 | 2.0 or more |
-| Common-mode phase margin (`cmfb`) | 54.1 deg | 45 deg or more |
-| Start-up to 20 mV of `vcm` (`startup`) | 64.2 us | 100 us or less |
+The table gives each row's worst figure over the corners and samples that the row
+takes. The extracted column is CI's `signoff run` on a clean clone, 2026-12-25,
+with the circuits and benches as they are in this commit, the mirror array
+extracted from its layout (capacitance only) and every other cell as its
+schematic. The schematic column is `signoff sim --schematic --samples 0` of the
+same netlists on the same day, so the rows under mismatch were not run there. The margin is the extracted figure's distance from
+the limit, negative where it is missed.
 
-The stretch goals are not met: HD3 of -46 dBc or less (-44.1 dBc at fine 0, tt)
-and a dynamic range of 50 dB or more (44.0 dB). They gate nothing. The figures at
-every corner are in the datasheet.
+| Row | Worst, schematic | Worst, extracted array | Limit | Margin, in the limit's unit |
+| --- | --- | --- | --- | --- |
+| `cutoff_low` | 85.43 (ff_cold) | 86.39 (ff_cold) | <= 100 kHz | +13.6 |
+| `cutoff_high` | 9.768 (ss_hot) | 10.99 (ss_hot) | >= 10 MHz | +0.991 |
+| `band_overlap` | 24.16 (ff_cold) | 18.73 (ff_cold) | >= 5 % | +13.7 |
+| `coarse_step` | not run (mismatch) | 9.05 (tt sample 24) | <= 8 % | -1.05 |
+| `gain_top` | 0.4052 (ff_hot) | 0.4647 (ff_hot) | -0.5 to 0.5 dB | +0.0353 |
+| `gain_bottom` | -0.4576 (ss_hot) | -0.4549 (ss_hot) | -0.5 to 0.5 dB | +0.0451 |
+| `butterworth` | 0.1248 (ff_hot) | 1.868 (ff_hot) | <= 0.5 dB | -1.37 |
+| `channel_select` | 18.17 (tt) | 26.66 (tt) | >= 22 dB | +4.66 |
+| `hd3` | -42.2 (ff_cold fine=0) | -38.2 (ff_cold fine=0) | <= -40 dBc | -1.8 |
+| `noise` | 217.3 (tt) | 234 (tt) | <= 150 uV | -84 |
+| `power` | 1.127 (tt) | 1.127 (tt) | <= 1.2 mW | +0.0728 |
+| `fine_span` | 2.104 (ff_cold) | 2.104 (ff_cold) | >= 2  | +0.104 |
+| `cmfb_stability` | 58.78 (ss_cold) | 54.14 (ff_hot) | >= 45 deg | +9.14 |
+| `startup` | 35.32 (ff_cold) | 35.89 (ff_cold) | <= 100 us | +64.1 |
+| `model_agreement` | not built yet | not built yet | <= 3 % |  |
+| `logic_bench` | not built yet | not built yet | <= 0  |  |
+| `logic_setup` | not built yet | not built yet | >= 0 ns |  |
+| `logic_hold` | not built yet | not built yet | >= 0 ns |  |
+| `logic_route` | not built yet | not built yet | <= 0  |  |
+| `coarse_step_fine_edges` | 3.607 (ff_cold) | 4.831 (ss_hot) | <= 8 % | +3.17 |
+| `coarse_step_fine_top` | 4.489 (ff_hot) | 5.888 (ss_hot) | <= 8 % | +2.11 |
+| `fine_step_top` | 10.47 (ss_hot) | 11.45 (ff_hot) | <= 10 % | -1.45 |
+| `fine_monotonic_top` | 3.223 (ff_cold) | 2.698 (ff_cold) | >= 0 % | +2.7 |
+| `trim_common_mode` | not run (mismatch) | 38.03 (ff_cold sample 27) | <= 20 mV | -18 |
+| `trim_margin` | not run (mismatch) | 280.8 (ff_cold sample 27) | >= 100 mV | +181 |
+| `trim_margin_typical` | not run (mismatch) | 535.7 (tt sample 27) | >= 100 mV | +436 |
+| `gain_spread_top` | not run (mismatch) | 0.4561 (tt, 3sigma of 30 samples) | -0.5 to 0.5 dB | +0.0439 |
+| `gain_spread_bottom` | not run (mismatch) | 0.8699 (tt, 3sigma of 30 samples) | -0.5 to 0.5 dB | -0.37 |
+| `startup_supply_ends` | 36.59 (ss_cold vdd=1.32) | 36.95 (ss_cold vdd=1.32) | <= 100 us | +63 |
+| `cmfb_middle_codes` | 56.11 (ff_hot) | 54.08 (ff_hot) | >= 45 deg | +9.08 |
+
+Rows with a negative margin stand on the pending list (`signoff/pending`) with
+their reasons, and a CI run ends in `SIGNOFF OPEN`. The plate resistors are sized
+for the drawn array's mirror pole, so the schematic, whose pole sits higher, is
+over-compensated, and its top cutoff (9.77 MHz at ss_hot) and channel select
+(18.2 dB at tt) miss. Sign-off judges the extracted array. The drawn array puts about
+470 fF of wiring on each diode node, which lowers the code-10 mirror pole from
+54 MHz to 31 MHz at tt, and the peaking at ff_hot, HD3 at ff_cold, fine 0 and the
+9 to 10 coarse step follow from it. The design notes give the analysis and the
+attempts. The mirror array's own configuration (`signoff/mirror_array.toml`) ends
+in `SIGNOFF PASS`: zero DRC errors, an LVS match, the array's coarse steps within
+5.9 % under 30 mismatch samples, and its planted layout fault caught. The model
+and the tuning logic are not built yet.
+
+The stretch goals are not met, and gate nothing: HD3 reaches -38.2 dBc at ff_cold,
+fine 0 against -46 dBc, and the dynamic range is 43.6 dB at tt against 50 dB
+(extracted array, the same CI run).
 
 To set up and run the filter's `ac` bench and the tests:
 
 ```
-python3 -m pip install numpy scipy pytest matplotlib && make netlist
+python3 -m pip install numpy scipy pytest matplotlib && make netlist layout
 make test sim BENCH=ac CORNER=tt
 ```
 
@@ -118,21 +157,21 @@ The test command is `make test`.
 
 ## Status
 
-Every analog block is first-cut transistors, simulated from the schematics with
-estimated wire loads. At every corner the filter meets the specification's rows
-for the tuning range, band overlap, passband gain, Butterworth shape, HD3, fine
-span, common-mode stability and start-up, and at tt the coarse steps under
-mismatch, the channel-select transient and the power (`signoff sim` runs of each
-bench, schematic; the figures are in the datasheet). The integrated noise misses
-its limit, and the project's own row on the fine steps of the top band misses
-10 % at ss_hot (11.2 %) and ss_cold (10.6 %). The model, the tuning logic, the layout of the mirror array and the
-planted faults are not built yet. Everything open stands with its reason in
-`signoff/pending`, so a CI run ends in `SIGNOFF OPEN`, not `SIGNOFF PASS`.
+Every analog block is transistors. The mirror array is drawn and extracted, and the
+other cells are simulated from their schematics with estimated wire loads, beside
+estimated wires between each OTA's core and its array. The rows that the drawn
+array misses, the integrated noise, the code-0 gain spread, the trim at ff_cold
+under mismatch and the project's fine-step row stand on the pending list with
+their reasons and best figures. The model, the tuning logic and their planted
+faults are not built yet. Two planted faults are in place: a fine DAC bit of the
+wrong weight (caught by the monotonic fine steps) and substrate tie rows cut short
+in the layout script (caught by the kit-rule script).
 
-In a fresh clone with an empty `HOME`, CI's `signoff run` took 272 s for the
-specification rows on 8 cores, and the whole of `.ci/run` 280 s (an earlier run on
-the same machine, installing the packages from scratch, took 392 s). It ended in
-`SIGNOFF OPEN` with 19 of 26 items passed, every failure being on the pending list.
+In a fresh clone with an empty `HOME`, the whole of `.ci/run` took 17 min 14 s on
+8 cores. The filter's rows took 806 s and its planted fault 172 s, and the mirror
+array's configuration under a minute. It ended in `SIGNOFF PASS` for the
+mirror array and `SIGNOFF OPEN` for the filter, with 18 of 30 items passed and
+every failure on the pending list.
 
 A `steps` mismatch sample takes about 40 s of CPU, twice the plan's ceiling of
 20 s, because most operating points need gmin stepping (see the design notes).
