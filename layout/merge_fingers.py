@@ -1,15 +1,8 @@
-"""Merge the parallel fingers of Magic's flat extraction into one device each.
+"""Finger merge of the extracted mirror array"""
 
-    python3 layout/merge_fingers.py build/layout/mirror_array_fingers.spice build/layout/mirror_array_extracted.spice
-
-Magic extracts every finger of the mirror array as its own transistor, about 2,700 of them.
-Fingers of one model, gate length and finger width whose gate, bulk and two diffusions lie
-on the same nets are one device in parallel: this writes each such set as one device of the
-total width with ng fingers and the summed junction areas and perimeters (never m, which
-would give all the fingers one mismatch draw). Every wiring capacitor is kept. signoff
-checks the result against the schematic and against Magic's own capacitance ("extracted"
-in signoff/mirror_array.toml).
-"""
+# Magic writes every finger as its own device, and its own merge writes m=, which would
+# give all the fingers one mismatch draw. Fingers of one model, length and finger width on
+# the same four nets become one device of the total width with ng fingers instead.
 
 import re
 import sys

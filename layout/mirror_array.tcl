@@ -1,40 +1,4 @@
-# Mirror array layout: one OTA's golden-ratio NMOS divider arrays (both halves), their
-# source and gate switches, enable inverters and output devices, drawn by layer painting
-# in Magic.
-#
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
-#         layout/mirror_array.tcl
-#
-# run from the project root (make layout, which also stops on any error). It writes into
-# build/layout: mirror_array.mag and .gds, mirror_array_placement.txt (the rows, each
-# device's segments and its centroid) and mirror_array_fingers.spice (Magic's flat
-# extraction with wiring capacitance, a device a finger, which layout/merge_fingers.py
-# merges). Every size and count comes from layout/mirror_array_params.tcl, which
-# cells/mirror_array.py writes; the grid, the rows and the columns follow from them.
-#
-# Structure, bottom to top: a PMOS row (gate switches, inverters) in an n-well, an NMOS row
-# of gate switches, pull-downs, inverters and cascodes, rows of source switches and
-# always-on source devices, then the matched array. Every row is a line of islands, one
-# device segment each, all gates vertical, with gate contacts under the diffusion. Over
-# each row a band of horizontal Metal2 tracks takes the sources and drains, under it a
-# second band takes the gates. Each track runs straight to a vertical Metal3 column of
-# its net, left or right of the rows (every net has one side); a track to the left and
-# one to the right share a level where they do not meet. A substrate tie row (p+, Metal1
-# on vss) lies under every row, and vertical Metal1 rails at both sides join them: vss is
-# the one net on the substrate.
-#
-# The matched array: every finger (finger_w by finger_l) sits on a slot of a uniform
-# grid, rows y = -m..m, slots x = -hw..hw. A
-# slot between two devices is a break: no diffusion, a poly line over field, so the poly
-# is regular along each row. Each row ends in a break and a dummy finger whose gate,
-# source and drain are on vss. Each device's fingers are point twins, (x,y) with (-x,-y),
-# but for three fingers of each odd device, a kernel (-2s,ya) (s,yb) (s,yc) with
-# ya+yb+yc = 0 whose other-half device takes the mirror in x; a second odd class takes the
-# point mirror of both. Rows y and -y are stacked mirrored about row 0, and the kernels'
-# rows on an even pitch, so every weight, sink, standing sink and feed device of each half has
-# its centroid at the array's centre; the single-finger limiters sit in row 0, each gate
-# line's pair centred. The largest weights fill the outer rows, a half a row, and the
-# small devices the rows of the kernels.
+# Mirror array layout
 
 set root [pwd]
 source [file join $root layout mirror_array_params.tcl]
@@ -72,6 +36,19 @@ matched lim2b $limiter_fingers 2 t2 d2 slim2b
 lappend classes {lim1 lim1a lim1b} {lim2 lim2a lim2b}
 
 # ------------------------------------------------------------------ placement
+
+# The matched array: every finger (finger_w by finger_l) sits on a slot of a uniform
+# grid, rows y = -m..m, slots x = -hw..hw. A slot between two devices is a break: no diffusion, a poly line over field, so the poly
+# is regular along each row. Each row ends in a break and a dummy finger whose gate,
+# source and drain are on vss. Each device's fingers are point twins, (x,y) with (-x,-y),
+# but for three fingers of each odd device, a kernel (-2s,ya) (s,yb) (s,yc) with
+# ya+yb+yc = 0 whose other-half device takes the mirror in x; a second odd class takes the
+# point mirror of both. Rows y and -y are stacked mirrored about row 0, and the kernels'
+# rows on an even pitch, so every weight, sink, standing sink and feed device of each half has
+# its centroid at the array's centre; the single-finger limiters sit in row 0, each gate
+# line's pair centred. The largest weights fill the outer rows, a half a row, and the
+# small devices the rows of the kernels.
+
 
 namespace eval place {
     variable cell
@@ -385,6 +362,18 @@ proc viabox {layer x y} {
 }
 
 # ------------------------------------------------------------------ rows
+
+# Structure, bottom to top: a PMOS row (gate switches, inverters) in an n-well, an NMOS row
+# of gate switches, pull-downs, inverters and cascodes, rows of source switches and
+# always-on source devices, then the matched array. Every row is a line of islands, one
+# device segment each, all gates vertical, with gate contacts under the diffusion. Over
+# each row a band of horizontal Metal2 tracks takes the sources and drains, under it a
+# second band takes the gates. Each track runs straight to a vertical Metal3 column of
+# its net, left or right of the rows (every net has one side); a track to the left and
+# one to the right share a level where they do not meet. A substrate tie row (p+, Metal1
+# on vss) lies under every row, and vertical Metal1 rails at both sides join them: vss is
+# the one net on the substrate.
+
 
 # A row is a dict: kind (n|p), islands, polys (x of poly lines over field, of length Lpoly,
 # up to wpoly), then sd and gates (its tracks: net -> {level side}), then y (diffusion

@@ -1,15 +1,4 @@
-"""Figures of the mirror array bench (benches/array.sp) from the files its deck wrote
-
-The deck writes array_c0.dat to array_c10.dat, each one operating point with the
-output current of each side (ioutp, ioutn, in A), and array_ac.dat, the output over
-the input current at code 10 (real and imaginary parts). This prints:
-
-- step_err_pct: the largest deviation, in percent of 1.618, of the ten ratios of the
-  array's output current (both sides together) between adjacent coarse codes
-- step_worst: the lower code of that step
-- pole_mhz: the code-10 mirror pole, 3 dB under the transfer at a tenth of itself
-- iout_c0_ua and iout_c10_ua: the output current at the ends of the range
-"""
+"""Mirror array bench figures"""
 
 import argparse
 import math
