@@ -687,3 +687,24 @@ cell and with the fix, or ``signoff sim`` with the fix, on the extracted array:
   the same samples (see "Feed stack"). The samples differ slightly because the four
   added passives take mismatch draws of their own, so the devices netlisted after
   them draw other values.
+
+
+Preset recovery with the drawn array
+------------------------------------
+
+With the feed stack, the drawn array and the plates as built, the ``presets``
+bench (``signoff sim`` at each corner, extracted array, every other cell
+schematic) gave these recovery times to within 20 mV of ``vcm``:
+
+=========  ==================  ==================  ===================
+Corner     Code 0, from vss    Code 0, from vdd    Code 10, either rail
+=========  ==================  ==================  ===================
+tt         18.8 us             109.5 us            0.62 us
+ss_cold    19.0 us             168.5 us            0.75 us
+ss_hot     17.7 us             149.9 us            0.78 us
+ff_cold    29.1 us             77.7 us             0.47 us
+ff_hot     14.7 us             42.1 us             0.52 us
+=========  ==================  ==================  ===================
+
+Recovery from ``vdd`` at code 0 is limited by the code-0 currents on 10 pF, because
+the start-up chargers only pull up. It is recorded here and not claimed by a row.
