@@ -24,26 +24,24 @@ sense_cm also speeds up the inner common-mode loop.}"""
 WIRE_TEXT = """T {Wire estimate to the
 trim branches.} 960 110 0 0 0.2 0.2 {}"""
 
-LOWER_SECTION = """
+def lower_side(x, side, control, label):
+    """One side of node v1's lower lag section, as xschem text."""
+    node = f"lower_{side}"
+    return f"""
 
-C {sg13g2_pr/rppd.sym} 1300 50 0 0 {name=R3a w=0.5u l=190u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1300 20 0 1 {name=l89 lab=vctl}
-C {lab_pin.sym} 1300 80 0 1 {name=l90 lab=lower_a}
+C {{sg13g2_pr/rppd.sym}} {x} 50 0 0 {{name=R3{side} w=0.5u l=190u model=rppd body=vss spiceprefix=X b=0 m=1}}
+C {{lab_pin.sym}} {x} 20 0 1 {{name=l{label} lab={control}}}
+C {{lab_pin.sym}} {x} 80 0 1 {{name=l{label + 1} lab={node}}}
 
-C {sg13g2_pr/cap_cmim.sym} 1300 150 0 0 {name=C3a model=cap_cmim w=32u l=32u m=1 spiceprefix=X}
-C {lab_pin.sym} 1300 120 0 1 {name=l91 lab=lower_a}
-C {lab_pin.sym} 1300 180 0 1 {name=l92 lab=sense_cm}
+C {{sg13g2_pr/cap_cmim.sym}} {x} 150 0 0 {{name=C3{side} model=cap_cmim w=32u l=32u m=1 spiceprefix=X}}
+C {{lab_pin.sym}} {x} 120 0 1 {{name=l{label + 2} lab={node}}}
+C {{lab_pin.sym}} {x} 180 0 1 {{name=l{label + 3} lab=sense_cm}}"""
 
-C {sg13g2_pr/rppd.sym} 1500 50 0 0 {name=R3b w=0.5u l=190u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1500 20 0 1 {name=l93 lab=vctlb}
-C {lab_pin.sym} 1500 80 0 1 {name=l94 lab=lower_b}
 
-C {sg13g2_pr/cap_cmim.sym} 1500 150 0 0 {name=C3b model=cap_cmim w=32u l=32u m=1 spiceprefix=X}
-C {lab_pin.sym} 1500 120 0 1 {name=l95 lab=lower_b}
-C {lab_pin.sym} 1500 180 0 1 {name=l96 lab=sense_cm}
+LOWER_SECTION = (lower_side(1300, "a", "vctl", 89) + lower_side(1500, "b", "vctlb", 93) + """
 T {Lower lag section. About 97 kOhm and
 1.5 pF per side put its zero near 1.1 MHz,
-among the crossovers of the low codes.} 1260 230 0 0 0.2 0.2 {}"""
+among the crossovers of the low codes.} 1260 230 0 0 0.2 0.2 {}""")
 
 CHANGES = [
     ("T {Common-mode feedback for one filter node}",
