@@ -1,0 +1,112 @@
+Neefil OTA block bench at every fine code
+
+* The filter's ota (a) and its input ota_input (b), each with its own DAC, bias and
+* common-mode loop. Each loop senses its outputs through 1 GOhm into 1 uF, so it sets the
+* operating point and is open at every AC frequency; the fit takes the 1 GOhm off the
+* output admittance.
+.include $ROOT/netlist/ota.spice
+.include $ROOT/netlist/neefil.spice
+.include $ROOT/benches/pins.spice
+
+* ota
+xdaca vdd 0 iref fine0 fine1 fine2 fine3 vtaila vbna fine_dac
+xbiasa vdd 0 vbna vcma vbpa bias
+xduta vdd 0 vtaila inpa inna outpa outna vca vcba en0 en1 en2 en3 en4 en5 ota
+xcma vdd 0 vbpa vcma spa sna vca vcba cmfb
+rspa outpa spa 1g
+rsna outna sna 1g
+cspa spa sxpa 1u
+csna sna sxna 1u
+vsxpa sxpa 0 dc 0 ac 0
+vsxna sxna 0 dc 0 ac 0 180
+
+* ota_input
+irefb vdd irefb 10u
+xdacb vdd 0 irefb fine0 fine1 fine2 fine3 vtailb vbnb fine_dac
+xbiasb vdd 0 vbnb vcmb vbpb bias
+xdutb vdd 0 vtailb inpb innb outpb outnb vcb vcbb en0 en1 en2 en3 en4 en5 ota_input
+xcmb vdd 0 vbpb vcmb spb snb vcb vcbb cmfb
+rspb outpb spb 1g
+rsnb outnb snb 1g
+cspb spb 0 1u
+csnb snb 0 1u
+
+* inputs at vcm through 1 kOhm on each side
+ecma srccma 0 vcma 0 1
+vinpa srcpa srccma dc 0 ac 0.5 sin(0 0 100k)
+vinna srcna srccma dc 0 ac 0.5 180 sin(0 0 100k 0 0 180)
+rinpa srcpa inpa 1k
+rinna srcna inna 1k
+ecmb srccmb 0 vcmb 0 1
+vinpb srcpb srccmb dc 0 ac 0.5 sin(0 0 100k)
+vinnb srcnb srccmb dc 0 ac 0.5 180 sin(0 0 100k 0 0 180)
+rinpb srcpb inpb 1k
+rinnb srcnb innb 1k
+
+* outputs held at their operating point by 1 uF, through probes that drive them in AC
+vmpa outpa mpa dc 0 ac 0
+vmna outna mna dc 0 ac 0 180
+cmpa mpa 0 1u
+cmna mna 0 1u
+vmpb outpb mpb dc 0 ac 0
+vmnb outnb mnb dc 0 ac 0 180
+cmpb mpb 0 1u
+cmnb mnb 0 1u
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+op
+let level = v(vdd)
+set supply = $&level
+
+* transconductance at every fine code, code 10, from a thirtieth to four times the cutoff
+alter ven0 dc = $supply
+let start = 11e6 / 30
+let stop = 11e6 * 4
+foreach fine 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let bits = $fine
+  let bit = bits % 2
+  alter vfine0 dc = $supply * bit
+  let bits = floor(bits / 2)
+  let bit = bits % 2
+  alter vfine1 dc = $supply * bit
+  let bits = floor(bits / 2)
+  let bit = bits % 2
+  alter vfine2 dc = $supply * bit
+  let bits = floor(bits / 2)
+  alter vfine3 dc = $supply * bits
+  ac dec 10 $&start $&stop
+  let gma = -i(vmpa) / (v(inpa) - v(inna))
+  let gmb = -i(vmpb) / (v(inpb) - v(innb))
+  wrdata gm_f{$fine}.dat gma gmb
+  destroy
+end
+
+* third-order coefficient at fine 0 and 15, coarse code 10: 100 mV peak differential
+* at 100 kHz, 2 periods, the last analysed
+alter @vinpa[sin] = [ 0 0.05 100k ]
+alter @vinna[sin] = [ 0 0.05 100k 0 0 180 ]
+alter @vinpb[sin] = [ 0 0.05 100k ]
+alter @vinnb[sin] = [ 0 0.05 100k 0 0 180 ]
+foreach fine 0 15
+  let high = $supply * ($fine gt 0)
+  alter vfine0 dc = high
+  alter vfine1 dc = high
+  alter vfine2 dc = high
+  alter vfine3 dc = high
+  tran 156.25n 20u 10u 156.25n
+  linearize
+  let vda = v(inpa) - v(inna)
+  let ioa = (i(vmpa) - i(vmna)) / 2
+  let vdb = v(inpb) - v(innb)
+  let iob = (i(vmpb) - i(vmnb)) / 2
+  wrdata a3_f{$fine}.dat vda ioa vdb iob
+  destroy
+end
+echo "fine bench done"
+.endc
+
+.end

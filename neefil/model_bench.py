@@ -1,0 +1,393 @@
+"""OTA model bench"""
+
+import argparse
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from neefil import measure
+from neefil.measure import MeasureError
+from neefil.post import read_settings, read_wrdata
+
+ROOT = Path.cwd()
+MODEL_OSDI = Path("build/model/ota.osdi")
+BLOCK_DECK = Path("model/ota_block.sp")
+FINE_DECK = Path("model/ota_fine.sp")
+FILTER_DECK = Path("model/filter.sp")
+MODEL_DECK = Path("model/filter_model.sp")
+
+COARSE_CODES = range(11)
+FINE_CODES = range(16)
+FINE_NOMINAL = 8
+COARSE_TOP = 10
+STEP_RATIO = 1.618
+
+# The block benches sense each output through this resistor into a common-mode loop
+SENSE_OHM = 1e9
+
+# Admittances are fitted from a quarter to twice the nominal cutoff, where they set the
+# filter's poles
+ADMITTANCE_BAND = (0.25, 2.0)
+
+# A transconductance fit worse than this fails the bench
+FIT_LIMIT = 0.02
+
+ERROR_LINE = re.compile(r"error|interrupted|too small|singular|aborted", re.IGNORECASE)
+
+MODEL_PARAMETERS = ("gm", "a3", "fx", "fp", "fq", "go", "co", "ci", "vcm")
+
+
+class SimulationError(Exception):
+    pass
+
+
+# Simulation
+
+def _spiceinit(folder):
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+    text = (kit / "libs.tech/ngspice/.spiceinit").read_text()
+    text = text.replace("$PDK_ROOT/$PDK", str(kit))
+    osdi = ROOT / MODEL_OSDI
+    if not osdi.is_file():
+        raise SimulationError(f"{osdi}: model not compiled (make model)")
+    text += f"\n* Neefil OTA model, and the project for the benches' includes\nosdi '{osdi}'\n"
+    text += f"setcs sourcepath = ( $sourcepath {ROOT} )\n"
+    (folder / ".spiceinit").write_text(text)
+
+
+def run_deck(folder, name, template, done, fills=None):
+    """Write a deck from its template with the sign-off header and cells, and run it."""
+    text = (ROOT / template).read_text()
+    title, _, body = text.partition("\n")
+    body = body.replace("$ROOT", str(ROOT))
+    for marker, lines in (fills or {}).items():
+        if marker not in body:
+            raise SimulationError(f"{template}: no line '{marker}' to fill")
+        body = body.replace(marker, lines)
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise SimulationError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set (run it as a signoff bench)")
+    deck = folder / f"{name}.sp"
+    deck.write_text(f"{title}\n.include {header}\n.include {netlist}\n{body}")
+
+    # Run ngspice and read its log
+    print(f"model bench: running {name}", flush=True)
+    log = folder / f"{name}.log"
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    with log.open("w") as stream:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream,
+                                stderr=subprocess.STDOUT, check=False)
+    used = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    print(f"model bench: {name} done, {used - before:.1f} s of CPU", flush=True)
+    lines = log.read_text(errors="replace").splitlines()
+    problems = [line for line in lines if ERROR_LINE.search(line)]
+    if result.returncode != 0 or problems or done not in lines:
+        shown = "; ".join(problems[:3]) or f"no '{done}' line"
+        raise SimulationError(f"{name}: ngspice exit {result.returncode}: {shown} (see {log})")
+
+
+# Readers
+
+class _about:
+    def __init__(self, path):
+        self.path = path
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, error, trace):
+        if isinstance(error, MeasureError):
+            raise MeasureError(f"{self.path}: {error}") from None
+        return False
+
+
+def _complex_table(path, scale, names):
+    header, table = read_wrdata(path, scale, columns=1 + 2 * len(names))
+    columns = {}
+    for index, name in enumerate(names):
+        real, imaginary = header[1 + 2 * index], header[2 + 2 * index]
+        if real != name or imaginary != name:
+            raise MeasureError(f"{path}: columns {1 + 2 * index} and {2 + 2 * index} are not '{name}'")
+        columns[name] = table[:, 1 + 2 * index] + 1j * table[:, 2 + 2 * index]
+    return table[:, 0], columns
+
+
+# Fits
+
+@dataclass
+class Transconductance:
+    gm: float
+    fx: float
+    fp: float
+    fq: float
+    error: float
+
+
+def transconductance_response(frequency, gm, fx, fp, fq):
+    """Model OTA's short-circuit transconductance."""
+    s = 1j * np.asarray(frequency)
+    mirror = gm / ((1.0 + s / fx) * (1.0 + s / fp))
+    return 0.5 * mirror * (1.0 + 1.0 / (1.0 + s / fq))
+
+
+def fit_transconductance(frequency, response):
+    """gm and the three poles, from a sweep that reaches a few times the cutoff."""
+    frequency = np.asarray(frequency, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    top = frequency[-1]
+    start = np.log([abs(response[0]), 25.0 * top / 4.0, 3.0 * top / 4.0, 6.0 * top / 4.0])
+    lower = np.log([abs(response[0]) / 2.0, frequency[0], frequency[0], frequency[0]])
+    upper = np.log([abs(response[0]) * 2.0, 1e11, 1e11, 1e11])
+
+    def residual(parameters):
+        values = np.exp(parameters)
+        error = (response - transconductance_response(frequency, *values)) / np.abs(response)
+        return np.concatenate([error.real, error.imag])
+
+    solution = least_squares(residual, np.clip(start, lower, upper), bounds=(lower, upper),
+                             max_nfev=2000)
+    if not solution.success:
+        raise MeasureError(f"transconductance fit failed: {solution.message}")
+    gm, fx, fp, fq = np.exp(solution.x)
+    return Transconductance(gm, fx, fp, fq, float(np.max(np.abs(solution.fun))))
+
+
+def fit_admittance(frequency, admittance, nominal):
+    """Conductance and capacitance of an admittance, over the band that sets the poles."""
+    frequency = np.asarray(frequency, dtype=float)
+    band = (frequency >= ADMITTANCE_BAND[0] * nominal) & (frequency <= ADMITTANCE_BAND[1] * nominal)
+    if np.count_nonzero(band) < 3:
+        raise MeasureError(f"fewer than 3 points between {ADMITTANCE_BAND[0]} and "
+                           f"{ADMITTANCE_BAND[1]} times {nominal:.4g} Hz")
+    omega = 2.0 * math.pi * frequency[band]
+    values = np.asarray(admittance)[band]
+    weights = 1.0 / np.abs(values)
+
+    # Weighted least squares of G + j omega C
+    design = np.concatenate([np.column_stack([weights, np.zeros_like(omega)]),
+                             np.column_stack([np.zeros_like(omega), weights * omega])])
+    target = np.concatenate([weights * values.real, weights * values.imag])
+    (conductance, capacitance), *_ = np.linalg.lstsq(design, target, rcond=None)
+    return float(conductance), float(capacitance)
+
+
+def third_order(time, vin, iout, period):
+    """Third-order coefficient a3 of i = gm (v - a3 v^3), from the last period of a sine."""
+    time = np.asarray(time, dtype=float)
+    chosen = (time >= time[-1] - period * (1.0 + 1e-3)) & (time < time[-1] - 1e-3 * period)
+    points = np.count_nonzero(chosen)
+    if points < 32:
+        raise MeasureError(f"{points} samples in the last period, at least 32 expected")
+    phase = 2.0 * math.pi * (time[chosen] - time[chosen][0]) / period
+
+    def harmonic(signal, order):
+        return 2.0 / points * np.sum(np.asarray(signal)[chosen] * np.exp(-1j * order * phase))
+
+    amplitude = abs(harmonic(vin, 1))
+    first, third = harmonic(iout, 1), harmonic(iout, 3)
+    if amplitude <= 0.0 or abs(first) <= 0.0:
+        raise MeasureError("no first harmonic")
+
+    # sin^3 = (3 sin - sin 3t) / 4, so a3 > 0 puts the third harmonic against the first
+    unit = first / abs(first)
+    ratio = float((third / -(unit ** 3)).real / abs(first))
+    return 4.0 * ratio / (amplitude ** 2 * (1.0 + 3.0 * ratio)), amplitude
+
+
+# The block benches
+
+@dataclass
+class OtaFit:
+    gm: dict          # coarse -> transconductance and poles at fine 8
+    go: dict          # coarse -> output conductance of each side at fine 8
+    co: dict          # coarse -> output capacitance of each side
+    ci: dict          # coarse -> input capacitance of each side
+    fine: dict = None  # fine -> transconductance and poles at code 10
+    a3: dict = None    # fine -> third-order coefficient at code 10
+
+    def parameters(self, coarse, fine, vcm):
+        """Model parameters at one code pair, scaled from fine 8 by the fine bench at code 10."""
+        nominal = self.gm[coarse]
+        if fine == FINE_NOMINAL:
+            scale = {"gm": 1.0, "fx": 1.0, "fp": 1.0, "fq": 1.0}
+        elif self.fine is None:
+            raise MeasureError(f"fine code {fine} needs the fine bench")
+        else:
+            # gm follows the tail, each pole and the output conductance its own current
+            top, reference = self.fine[fine], self.fine[FINE_NOMINAL]
+            scale = {name: getattr(top, name) / getattr(reference, name) for name in ("gm", "fx", "fp", "fq")}
+        a3 = 0.0
+        if self.a3:
+            ends = sorted(self.a3)
+            a3 = float(np.interp(fine, ends, [self.a3[end] for end in ends]))
+        return {"gm": nominal.gm * scale["gm"], "a3": a3, "fx": nominal.fx * scale["fx"],
+                "fp": nominal.fp * scale["fp"], "fq": nominal.fq * scale["fq"],
+                "go": self.go[coarse] * scale["gm"], "co": self.co[coarse],
+                "ci": self.ci[coarse], "vcm": vcm}
+
+
+def nominal_cutoff(coarse):
+    """Centre of the benches' sweep window at a coarse code, as the decks place it."""
+    return 11e6 / STEP_RATIO ** (COARSE_TOP - coarse)
+
+
+SIDES = (("a", "ota"), ("b", "ota_input"))
+
+
+def fit_block(folder):
+    """Both OTAs' parameters at fine 8, from the block bench's files."""
+    vcm = read_settings(folder / "block.txt", ("vcm",))["vcm"]
+    fits = {}
+    for side, name in SIDES:
+        gm, go, co, ci = {}, {}, {}, {}
+        for coarse in COARSE_CODES:
+            path = folder / f"gm_c{coarse}.dat"
+            frequency, columns = _complex_table(path, "frequency", ("gma", "gmb", "yina", "yinb"))
+            with _about(path):
+                _, ci[coarse] = fit_admittance(frequency, columns[f"yin{side}"], nominal_cutoff(coarse))
+                gm[coarse] = fit_transconductance(frequency, columns[f"gm{side}"])
+
+            path = folder / f"yout_c{coarse}.dat"
+            frequency, columns = _complex_table(path, "frequency", ("youta", "youtb"))
+            with _about(path):
+                go[coarse], co[coarse] = fit_admittance(
+                    frequency, columns[f"yout{side}"] - 1.0 / SENSE_OHM, nominal_cutoff(coarse))
+        fits[name] = OtaFit(gm, go, co, ci)
+
+    # Sense load of a common-mode loop on each side of its node
+    path = folder / "sense.dat"
+    frequency, columns = _complex_table(path, "frequency", ("ysense",))
+    with _about(path):
+        _, sense = fit_admittance(frequency, columns["ysense"] - 1.0 / SENSE_OHM,
+                                  nominal_cutoff(COARSE_TOP))
+    return fits, vcm, sense
+
+
+def fit_fine(folder, fits):
+    """Transconductance at every fine code and the third-order coefficient, at code 10."""
+    for side, name in SIDES:
+        fine = {}
+        for code in FINE_CODES:
+            path = folder / f"gm_f{code}.dat"
+            frequency, columns = _complex_table(path, "frequency", ("gma", "gmb"))
+            with _about(path):
+                fine[code] = fit_transconductance(frequency, columns[f"gm{side}"])
+        a3 = {}
+        for code in (0, 15):
+            path = folder / f"a3_f{code}.dat"
+            _, table = read_wrdata(path, "time", columns=5)
+            voltage, current = {"a": (1, 2), "b": (3, 4)}[side]
+            with _about(path):
+                a3[code], _ = third_order(table[:, 0], table[:, voltage], table[:, current], 1e-5)
+        fits[name].fine, fits[name].a3 = fine, a3
+
+
+# The model filter
+
+def model_fills(fits, vcm, sense, runs):
+    """Deck lines that set the model filter's parameters for each (coarse, fine) run."""
+    rows = {name: [fits[name].parameters(coarse, fine, vcm) for coarse, fine in runs]
+            for name in fits}
+    lines = [f"set runs = ( {' '.join(str(index) for index in range(len(runs)))} )",
+             f"compose code_v values {' '.join(str(coarse) for coarse, _ in runs)}",
+             f"compose fine_v values {' '.join(str(fine) for _, fine in runs)}"]
+    for name, values in rows.items():
+        for parameter in MODEL_PARAMETERS:
+            numbers = " ".join(f"{row[parameter]:.9g}" for row in values)
+            lines.append(f"compose {name}_{parameter}_v values {numbers}")
+    first = {name: values[0] for name, values in rows.items()}
+    cards = [f".param csense = {sense:.6g} vcm = {vcm:.6g}"]
+    for name in fits:
+        settings = " ".join(f"{parameter}={first[name][parameter]:.9g}" for parameter in MODEL_PARAMETERS)
+        cards.append(f".model {name} neefil_ota {settings}")
+    return {"* FITTED PARAMETERS": "\n".join(lines), "* FITTED VALUES": "\n".join(cards)}
+
+
+def cutoff_of(path):
+    frequency, columns = _complex_table(path, "frequency", ("transfer",))
+    with _about(path):
+        return measure.cutoff(frequency, columns["transfer"])
+
+
+# Commands
+
+def compare(folder):
+    """Fit the model and compare its filter with the transistors at every coarse code."""
+    run_deck(folder, "block", BLOCK_DECK, "block bench done")
+    fits, vcm, sense = fit_block(folder)
+    run_deck(folder, "filter", FILTER_DECK, "filter sweeps done")
+    runs = [(coarse, FINE_NOMINAL) for coarse in COARSE_CODES]
+    fills = model_fills(fits, vcm, sense, runs)
+    run_deck(folder, "model", MODEL_DECK, "model sweeps done", fills)
+
+    transistor = [cutoff_of(folder / f"filter_c{coarse}.dat") for coarse in COARSE_CODES]
+    model = [cutoff_of(folder / f"model_r{index}.dat") for index in range(len(runs))]
+    errors = [abs(m / t - 1.0) * 100.0 for m, t in zip(model, transistor)]
+    worst = int(np.argmax(errors))
+
+    ota = fits["ota"]
+    ratios = [ota.gm[coarse].gm / ota.gm[COARSE_TOP].gm for coarse in COARSE_CODES]
+    ratio_error, ratio_worst = measure.step_error_pct(ratios, STEP_RATIO)
+    fit_error = max(fit.error for entry in fits.values() for fit in entry.gm.values())
+
+    figures = [("fc_err_pct", max(errors)), ("fc_err_code", worst),
+               ("ratio_step_err_pct", ratio_error), ("ratio_step_worst", ratio_worst),
+               ("gm_fit_err_pct", fit_error * 100.0)]
+    figures += [(f"fc_c{coarse}_hz", transistor[coarse]) for coarse in COARSE_CODES]
+    figures += [(f"model_fc_c{coarse}_hz", model[coarse]) for coarse in COARSE_CODES]
+    figures += _parameter_figures(fits, sense)
+    if fit_error > FIT_LIMIT:
+        raise MeasureError(f"transconductance fit off by {fit_error * 100:.2f} % (at most "
+                           f"{FIT_LIMIT * 100:.0f} %)")
+    return figures
+
+
+def _parameter_figures(fits, sense):
+    figures = []
+    for name, fit in fits.items():
+        for coarse in (0, 5, 10):
+            entry = fit.gm[coarse]
+            figures += [(f"{name}_gm_c{coarse}_us", entry.gm * 1e6),
+                        (f"{name}_fp_c{coarse}_mhz", entry.fp / 1e6),
+                        (f"{name}_go_c{coarse}_us", fit.go[coarse] * 1e6),
+                        (f"{name}_co_c{coarse}_ff", fit.co[coarse] * 1e15)]
+        figures.append((f"{name}_ci_ff", fit.ci[COARSE_TOP] * 1e15))
+    figures.append(("sense_ff", sense * 1e15))
+    return figures
+
+
+def _format(value):
+    if isinstance(value, (int, np.integer)):
+        return str(int(value))
+    return f"{value:.7g}"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m neefil.model_bench",
+                                     description="Fit the OTA model and compare it with the transistors.")
+    parser.add_argument("command", choices=("compare",))
+    arguments = parser.parse_args(argv)
+    folder = Path(os.environ.get("SIGNOFF_DIR") or "build/model/run")
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        _spiceinit(folder)
+        figures = compare(folder)
+    except (SimulationError, MeasureError, OSError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {_format(value)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
