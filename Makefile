@@ -11,7 +11,7 @@ CORNER ?= tt
 # the specification's corners, read from its limits
 CORNERS = $(shell $(PYTHON) -c "import tomllib; print(*(c['name'] for c in tomllib.load(open('signoff/neefil.limits.toml', 'rb'))['corner']))")
 
-.PHONY: all generate netlist test sim presets crossings noise-budget signoff clean
+.PHONY: all generate netlist test sim presets crossings noise-budget model logic flow cosim sweep signoff clean
 
 all: netlist
 
@@ -110,6 +110,43 @@ crossings: netlist layout
 # Print the output noise of each device group at the top code, at tt
 noise-budget: netlist layout
 	signoff sim signoff/neefil.toml noise_budget --corner tt --out $(BUILD)/noise_budget
+
+# Compile the Verilog-A OTA model
+MODEL := $(BUILD)/model
+
+model: $(MODEL)/ota.osdi
+
+$(MODEL)/ota.osdi: model/ota.va
+	@mkdir -p $(MODEL)
+	openvaf $< -o $@
+
+# Run the tuning register's self-checking bench, reset test and Verilator runs
+logic:
+	$(PYTHON) rtl/logic_bench.py $(BUILD)/logic
+
+# Take the tuning register through the OpenROAD flow
+flow:
+	$(PYTHON) flow/run_flow.py $(BUILD)/flow
+
+# Compile the tuning register for the co-simulation in the whole filter
+COSIM := $(BUILD)/cosim
+
+cosim: $(COSIM)/tune_ctrl_cosim.vvp
+
+$(COSIM)/tune_ctrl_cosim.vvp: rtl/tune_ctrl_cosim.sv rtl/tune_ctrl.sv
+	@mkdir -p $(COSIM)
+	iverilog -g2012 -o $@ rtl/tune_ctrl_cosim.sv rtl/tune_ctrl.sv
+
+# Sweep the model over 11 coarse by 16 fine codes at every corner, and write the
+# code-to-cutoff table and the model's records into doc/records
+sweep: netlist layout model
+	@test -n "$(CORNERS)" || { echo "no corners read from signoff/neefil.limits.toml"; exit 1; }
+	status=0; for corner in $(CORNERS); do \
+	  echo "sweep $$corner"; \
+	  signoff sim benches/sweep.toml sweep --corner $$corner --out $(BUILD)/sweep/$$corner \
+	    > $(BUILD)/sweep_$$corner.log 2>&1 || status=1; \
+	  grep '^row\|sweep' $(BUILD)/sweep_$$corner.log | head -3; \
+	done; exit $$status
 
 # Run the whole sign-off
 signoff: netlist

@@ -23,6 +23,7 @@ BLOCK_DECK = Path("model/ota_block.sp")
 FINE_DECK = Path("model/ota_fine.sp")
 FILTER_DECK = Path("model/filter.sp")
 MODEL_DECK = Path("model/filter_model.sp")
+TRANSIENT_DECK = Path("model/hd3_model.sp")
 
 COARSE_CODES = range(11)
 FINE_CODES = range(16)
@@ -293,7 +294,7 @@ def fit_fine(folder, fits):
 
 # The model filter
 
-def model_fills(fits, vcm, sense, runs):
+def model_fills(fits, vcm, sense, runs, extra=None):
     """Deck lines that set the model filter's parameters for each (coarse, fine) run."""
     rows = {name: [fits[name].parameters(coarse, fine, vcm) for coarse, fine in runs]
             for name in fits}
@@ -304,6 +305,8 @@ def model_fills(fits, vcm, sense, runs):
         for parameter in MODEL_PARAMETERS:
             numbers = " ".join(f"{row[parameter]:.9g}" for row in values)
             lines.append(f"compose {name}_{parameter}_v values {numbers}")
+    for name, values in (extra or {}).items():
+        lines.append(f"compose {name}_v values {' '.join(f'{value:.9g}' for value in values)}")
     first = {name: values[0] for name, values in rows.items()}
     cards = [f".param csense = {sense:.6g} vcm = {vcm:.6g}"]
     for name in fits:
@@ -351,6 +354,71 @@ def compare(folder):
     return figures
 
 
+# Transient records of the model: HD3 against output swing at code 10, fine 0 and 15, at
+# fc/4 over 4 periods after 4, and one output spectrum over 128 periods
+HD3_SWING_MVPP = (25, 50, 100, 150, 200, 300)
+HD3_FINE_CODES = (0, 15)
+SPECTRUM_FINE, SPECTRUM_SWING_MVPP, SPECTRUM_PERIODS = 15, 100, 128
+
+
+def sweep(folder):
+    """Run the model over every code pair, and its transient records at code 10."""
+    run_deck(folder, "block", BLOCK_DECK, "block bench done")
+    fits, vcm, sense = fit_block(folder)
+    run_deck(folder, "fine", FINE_DECK, "fine bench done")
+    fit_fine(folder, fits)
+
+    # Cutoff at every code pair
+    runs = [(coarse, fine) for coarse in COARSE_CODES for fine in FINE_CODES]
+    run_deck(folder, "model", MODEL_DECK, "model sweeps done", model_fills(fits, vcm, sense, runs))
+    cutoffs = {run: cutoff_of(folder / f"model_r{index}.dat") for index, run in enumerate(runs)}
+    lines = ["coarse,fine,fc_hz"] + [f"{coarse},{fine},{cutoffs[coarse, fine]:.6g}" for coarse, fine in runs]
+    (folder / "code_cutoff.csv").write_text("\n".join(lines) + "\n")
+
+    # HD3 against swing, then the long spectrum; the input peak on each side is a quarter
+    # of the differential swing, for unity gain
+    records = [(fine, swing, 8, 4) for fine in HD3_FINE_CODES for swing in HD3_SWING_MVPP]
+    records.append((SPECTRUM_FINE, SPECTRUM_SWING_MVPP, SPECTRUM_PERIODS + 8, SPECTRUM_PERIODS))
+    tones = [cutoffs[COARSE_TOP, fine] / 4.0 for fine, *_ in records]
+    extra = {"tone": tones, "peak": [swing / 4000.0 for _, swing, *_ in records],
+             "periods": [periods for *_, periods, _ in records],
+             "analysed": [analysed for *_, analysed in records]}
+    fills = model_fills(fits, vcm, sense, [(COARSE_TOP, fine) for fine, *_ in records], extra)
+    run_deck(folder, "transient", TRANSIENT_DECK, "model transients done", fills)
+
+    rows = ["fine,swing_in_mvpp,swing_out_mvpp,hd3_dbc"]
+    hd3 = {}
+    for index, (fine, swing, _, analysed) in enumerate(records[:-1]):
+        path = folder / f"tran_r{index}.dat"
+        _, table = read_wrdata(path, "time", columns=2)
+        with _about(path):
+            result = measure.harmonics(table[:, 0], table[:, 1], tones[index], analysed)
+        hd3[fine, swing] = result
+        rows.append(f"{fine},{swing},{2000.0 * result.amplitude:.4g},{result.hd3_dbc:.4g}")
+    (folder / "hd3_model.csv").write_text("\n".join(rows) + "\n")
+
+    index = len(records) - 1
+    path = folder / f"tran_r{index}.dat"
+    _, table = read_wrdata(path, "time", columns=2)
+    with _about(path):
+        spectrum, count, total = measure._coherent_spectrum(
+            table[:, 0], table[:, 1], tones[index], SPECTRUM_PERIODS, 64)
+    levels = 20.0 * np.log10(np.maximum(spectrum / spectrum[count], 1e-12))
+    bins = np.arange(spectrum.size) * tones[index] / SPECTRUM_PERIODS
+    lines = ["frequency_hz,level_dbc"] + [f"{f:.6g},{level:.4g}" for f, level in zip(bins, levels)]
+    (folder / "spectrum_model.csv").write_text("\n".join(lines) + "\n")
+
+    values = list(cutoffs.values())
+    figures = [("sweep_runs", len(runs)), ("sweep_fc_min_hz", min(values)),
+               ("sweep_fc_max_hz", max(values))]
+    figures += [(f"sweep_fc_c{coarse}_f{fine}_hz", cutoffs[coarse, fine])
+                for coarse in COARSE_CODES for fine in (0, 8, 15)]
+    figures += [(f"model_hd3_f{fine}_dbc", hd3[fine, 100].hd3_dbc) for fine in HD3_FINE_CODES]
+    figures += _parameter_figures(fits, sense)
+    figures += [(f"{name}_a3_f{fine}", fit.a3[fine]) for name, fit in fits.items() for fine in (0, 15)]
+    return figures
+
+
 def _parameter_figures(fits, sense):
     figures = []
     for name, fit in fits.items():
@@ -374,13 +442,13 @@ def _format(value):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m neefil.model_bench",
                                      description="Fit the OTA model and compare it with the transistors.")
-    parser.add_argument("command", choices=("compare",))
+    parser.add_argument("command", choices=("compare", "sweep"))
     arguments = parser.parse_args(argv)
     folder = Path(os.environ.get("SIGNOFF_DIR") or "build/model/run")
     folder.mkdir(parents=True, exist_ok=True)
     try:
         _spiceinit(folder)
-        figures = compare(folder)
+        figures = {"compare": compare, "sweep": sweep}[arguments.command](folder)
     except (SimulationError, MeasureError, OSError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
