@@ -133,9 +133,9 @@ COSIM := $(BUILD)/cosim
 
 cosim: $(COSIM)/tune_ctrl_cosim.vvp
 
-$(COSIM)/tune_ctrl_cosim.vvp: rtl/tune_ctrl_cosim.sv rtl/tune_ctrl.sv
+$(COSIM)/tune_ctrl_cosim.vvp: rtl/tune_ctrl.sv rtl/tune_ctrl_cosim.sv
 	@mkdir -p $(COSIM)
-	iverilog -g2012 -o $@ rtl/tune_ctrl_cosim.sv rtl/tune_ctrl.sv
+	iverilog -g2012 -Wall -s tune_ctrl_cosim -o $@ $^
 
 # Sweep the model over 11 coarse by 16 fine codes at every corner, and write the
 # code-to-cutoff table and the model's records into doc/records

@@ -60,8 +60,8 @@ op
 let level = v(vdd)
 set supply = $&level
 
-* every run at its fine code, 50 points a decade from a twentieth to three times the
-* nominal cutoff of its coarse code
+* every run at its fine code, 50 points a decade from a fiftieth to three times the
+* nominal cutoff of its coarse code, wide enough for fine 0 and 15 at every corner
 foreach run $runs
   let bits = fine_v[$run]
   let bit = bits % 2
@@ -82,7 +82,7 @@ foreach run $runs
   end
   let code = code_v[$run]
   let nominal = 11e6 / 1.618 ^ (10 - code)
-  let start = nominal / 20
+  let start = nominal / 50
   let stop = nominal * 3
   ac dec 50 $&start $&stop
   let transfer = v(outp) - v(outn)

@@ -57,7 +57,7 @@ let level = v(vdd)
 set supply = $&level
 
 * each run at its fine code, tone and input amplitude, for its number of periods with
-* the last periods analysed, 64 points a period
+* the last periods analysed and a tenth of a period more kept, 64 points a period
 foreach run $runs
   let bits = fine_v[$run]
   let bit = bits % 2
@@ -82,7 +82,7 @@ foreach run $runs
   alter @vinn[sin] = [ 0 $&peak $&tone 0 0 180 ]
   let step = 1 / (64 * tone)
   let stop = periods_v[$run] / tone
-  let start = (periods_v[$run] - analysed_v[$run]) / tone
+  let start = (periods_v[$run] - analysed_v[$run] - 0.1) / tone
   tran $&step $&stop $&start $&step
   linearize
   let out = v(outp) - v(outn)

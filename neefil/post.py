@@ -352,6 +352,135 @@ def bench_presets(folder):
     return _settle_files(folder, "presets", "recovery")
 
 
+# Register and filter in one transient
+
+COSIM_VECTORS = ["time", "out", "cm", "reference",
+                 "v(en5)", "v(en4)", "v(en3)", "v(en2)", "v(en1)", "v(en0)",
+                 "v(fine3)", "v(fine2)", "v(fine1)", "v(fine0)"]
+COSIM_SETTINGS = ("f0", "periods", "order", "load_edge", "vdd",
+                  "en_reset", "en_loaded", "fine_reset", "fine_loaded")
+PIN_SWITCH_S = 20e-9
+PIN_MARGIN = 0.1
+ENVELOPE_TOLERANCE = 0.01
+STEADY_HARMONICS = (1, 2, 3)
+STEADY_POINTS_PER_PERIOD = 256
+
+
+def _word(levels):
+    """Pins as a number, most significant first."""
+    return int(sum(int(bit) << shift for shift, bit in enumerate(reversed(levels))))
+
+
+def _pin_figures(time, pins, vdd, edge, reset_word, loaded_word):
+    """Words read before and after the load edge, pins off their expected rail, switching time."""
+    count = pins.shape[1]
+    high = pins > 0.5 * vdd
+    before = int(np.searchsorted(time, edge, side="left")) - 1
+    if before < 0:
+        raise MeasureError(f"no sample before the load edge at {edge:.6g} s")
+
+    # Count the pins that leave their expected rail outside the switching window
+    errors = 0
+    outside = (time < edge) | (time > edge + PIN_SWITCH_S)
+    for index in range(count):
+        shift = count - 1 - index
+        expected = np.where(time < edge, (reset_word >> shift) & 1, (loaded_word >> shift) & 1) * vdd
+        if np.any(np.abs(pins[outside, index] - expected[outside]) > PIN_MARGIN * vdd):
+            errors += 1
+
+    # Time the last crossing of mid-supply after the edge
+    final = high[-1]
+    moved = np.flatnonzero(np.any(high != final, axis=1) & (time >= time[before]))
+    switch = 0.0
+    if moved.size:
+        index = int(moved[-1])
+        crossing = time[index]
+        for pin in np.flatnonzero(high[index] != final):
+            start, end = pins[index, pin] - 0.5 * vdd, pins[index + 1, pin] - 0.5 * vdd
+            fraction = start / (start - end)
+            crossing = max(crossing, time[index] + fraction * (time[index + 1] - time[index]))
+        switch = max(crossing - edge, 0.0)
+    return _word(high[before]), _word(final), errors, switch
+
+
+def _steady_state(time, signal, f0, periods, order):
+    """Fit of DC, the wanted tone's low harmonics and the blocker over the last whole periods."""
+    span = periods / f0
+    start = time[-1] - span
+    points = int(periods * STEADY_POINTS_PER_PERIOD)
+    grid = start + np.arange(points) * (span / points)
+    orders = (*STEADY_HARMONICS, order)
+
+    def basis(at):
+        phase = 2.0 * math.pi * f0 * np.asarray(at)[:, None] * np.array(orders)[None, :]
+        return np.hstack([np.ones((phase.shape[0], 1)), np.cos(phase), np.sin(phase)])
+
+    coefficients, *_ = np.linalg.lstsq(basis(grid), np.interp(grid, time, signal), rcond=None)
+    wanted = math.hypot(coefficients[1], coefficients[1 + len(orders)])
+    return (lambda at: basis(at) @ coefficients), wanted, start
+
+
+def bench_cosim(folder):
+    settings = read_settings(folder / "cosim.txt", COSIM_SETTINGS)
+    path = folder / "cosim.dat"
+    names, table = read_wrdata(path, "time", columns=len(COSIM_VECTORS))
+    if names != COSIM_VECTORS:
+        raise MeasureError(f"{path}: columns {' '.join(names)}, expected {' '.join(COSIM_VECTORS)}")
+    f0, periods, order = settings["f0"], settings["periods"], settings["order"]
+    edge, vdd = settings["load_edge"], settings["vdd"]
+    for key, width in (("en_reset", 6), ("en_loaded", 6), ("fine_reset", 4), ("fine_loaded", 4)):
+        if settings[key] != round(settings[key]) or not 0 <= settings[key] < 2 ** width:
+            raise MeasureError(
+                f"{folder / 'cosim.txt'}: {key} = {settings[key]} is not a word of {width} pins")
+    if vdd <= 0.0:
+        raise MeasureError(f"{folder / 'cosim.txt'}: vdd = {vdd} is not a supply")
+
+    with _about(path):
+        time, out, cm, reference = table[:, 0], table[:, 1], table[:, 2], table[:, 3]
+        rejection = measure.tone_ratio_db(time, out, f0, periods, order)
+
+        # Check that the analysis window lies after the load edge
+        steady, wanted, window = _steady_state(time, out, f0, periods, round(order))
+        if not time[0] < edge < window:
+            raise MeasureError(
+                f"load edge at {edge:.6g} s does not lie between the start of the record "
+                f"({time[0]:.6g} s) and the analysis window ({window:.6g} s)")
+
+        # Settle the common mode onto vcm and the output onto its steady state
+        first = int(np.searchsorted(time, edge, side="right")) - 1
+        after = slice(first, None)
+        settled_cm = measure.settle_time(time[after], reference[after], [cm[after]], SETTLE_TOLERANCE_V)
+        settled_out = measure.settle_time(
+            time[after], steady(time[after]), [out[after]], ENVELOPE_TOLERANCE * wanted)
+        settle_cm, settle_out = max(settled_cm - edge, 0.0), max(settled_out - edge, 0.0)
+        if edge + max(settle_cm, settle_out) > window:
+            raise MeasureError(
+                f"outputs settle {max(settle_cm, settle_out) * 1e6:.4g} us after the load edge, "
+                f"inside the analysis window, which starts {(window - edge) * 1e6:.4g} us after it")
+        excursion = float(np.max(np.abs(cm[after] - reference[after])))
+
+        # Read the code pins
+        en_before, en_after, en_errors, en_switch = _pin_figures(
+            time, table[:, 4:10], vdd, edge, int(settings["en_reset"]), int(settings["en_loaded"]))
+        fine_before, fine_after, fine_errors, fine_switch = _pin_figures(
+            time, table[:, 10:14], vdd, edge, int(settings["fine_reset"]), int(settings["fine_loaded"]))
+
+    figures = [
+        ("rejection_db", rejection),
+        ("settle_us", max(settle_cm, settle_out) * 1e6),
+        ("settle_cm_us", settle_cm * 1e6),
+        ("settle_envelope_us", settle_out * 1e6),
+        ("cm_excursion_mv", excursion * 1e3),
+        ("en_before", en_before),
+        ("en_after", en_after),
+        ("fine_before", fine_before),
+        ("fine_after", fine_after),
+        ("pin_errors", en_errors + fine_errors),
+        ("switch_ns", max(en_switch, fine_switch) * 1e9),
+    ]
+    return figures, []
+
+
 BENCHES = {
     "ac": bench_ac,
     "steps": bench_steps,
@@ -362,6 +491,7 @@ BENCHES = {
     "noise_budget": bench_noise_budget,
     "startup": bench_startup,
     "presets": bench_presets,
+    "cosim": bench_cosim,
 }
 
 

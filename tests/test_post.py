@@ -30,6 +30,8 @@ TOLERANCES = [
     (r"vn_.*_uv|share_.*_pct", "absolute", 1e-3),
     (r"generators", "absolute", 0.0),
     (r"(settle|recovery)_.*us", "absolute", 0.02),
+    (r"(en|fine)_(before|after)|pin_errors", "absolute", 0.0),
+    (r"cm_excursion_mv|switch_ns", "absolute", 1e-3),
 ]
 
 # Data file damaged in each bench
@@ -43,6 +45,7 @@ TARGETS = {
     "noise_budget": "budget.txt",
     "startup": "startup_c10.dat",
     "presets": "presets_c10_rail1.dat",
+    "cosim": "cosim.dat",
 }
 
 # Benches that take every file they find: the worst figure, and one that a damaged file leaves

@@ -344,6 +344,78 @@ def make_presets(folder):
     write_figures(folder / "expected.txt", figures)
 
 
+# Bench cosim
+
+COSIM_PINS = ["v(en5)", "v(en4)", "v(en3)", "v(en2)", "v(en1)", "v(en0)",
+              "v(fine3)", "v(fine2)", "v(fine1)", "v(fine0)"]
+
+
+def pin_wave(time, vdd, before, after, start):
+    # Ramp a pin from its reset level to its loaded level over 4 ns from start
+    low, high = 1e-7, vdd - 3e-5
+    first, last = (high if before else low), (high if after else low)
+    return np.interp(time, [start, start + 4e-9], [first, last])
+
+
+def make_cosim(folder):
+    folder.mkdir(exist_ok=True)
+    rng = np.random.default_rng(SEED + 3)
+    fundamental, order, rejection_db, vdd, vcm = 2.5e6, 16, 24.5, 1.2, 0.45
+    period, edge = 1.0 / fundamental, 451e-9
+    wanted, offset, tolerance = 0.025, 0.4e-3, 0.01
+    tau_out, tau_cm = 50e-9, 400e-9
+    blocker = wanted * 10.0 ** (-rejection_db / 20.0)
+
+    # Draw a time axis with the load edge and the pin ramps on it
+    steps = rng.uniform(0.4, 1.0, size=4000) * period / 150.0
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    stop = edge + 10.0 * period
+    ramps = [edge + 2e-9, edge + 3e-9, edge + 6e-9, edge + 7e-9]
+    time = np.union1d(time[time < stop], [edge, *ramps, stop])
+
+    # Code 5 before the edge, then the steady state with a decaying offset of 30 mV
+    phase = 2.0 * math.pi * fundamental * time
+    late = time >= edge
+    steady = (offset + wanted * np.sin(phase + 0.4) + blocker * np.sin(order * phase - 0.9)
+              + 2e-4 * np.sin(2.0 * phase) + 1e-4 * np.sin(3.0 * phase + 1.0))
+    early = 0.004 * np.sin(phase - 1.2) + 0.0003 * np.sin(order * phase + 0.5)
+    transient = 0.030 * np.exp(-(time - edge) / tau_out)
+    out = np.where(late, steady + transient, early)
+
+    # Common mode 3 mV under vcm, stepped a further 40 mV down at the edge
+    reference = np.full(time.size, vcm)
+    cm = reference - 0.003 - np.where(late, 0.040 * np.exp(-(time - edge) / tau_cm), 0.0)
+
+    # Pins from 001000 to 000001 and fine 8 held
+    reset_en, loaded_en = [0, 0, 1, 0, 0, 0], [0, 0, 0, 0, 0, 1]
+    pins = [pin_wave(time, vdd, before, after, edge + (2e-9 if before else 3e-9))
+            for before, after in zip(reset_en, loaded_en)]
+    pins += [pin_wave(time, vdd, bit, bit, edge) for bit in (1, 0, 0, 0)]
+    write_wrdata(folder / "cosim.dat", ["time", "out", "cm", "reference", *COSIM_PINS],
+                 [time, out, cm, reference, *pins])
+    (folder / "cosim.txt").write_text(
+        f"f0 = {fundamental:.6e}\nperiods = 8\norder = {order}\nload_edge = {edge:.6e}\n"
+        f"vdd = {vdd}\nen_reset = 8\nen_loaded = 1\nfine_reset = 8\nfine_loaded = 8\n")
+    print(f"wrote {(folder / 'cosim.txt').relative_to(HERE)}")
+
+    # Settle both exponentials in closed form
+    settle_out = tau_out * math.log(0.030 / (tolerance * wanted))
+    settle_cm = tau_cm * math.log(0.040 / (0.020 - 0.003))
+    write_figures(folder / "expected.txt", [
+        ("rejection_db", rejection_db),
+        ("settle_us", max(settle_out, settle_cm) * 1e6),
+        ("settle_cm_us", settle_cm * 1e6),
+        ("settle_envelope_us", settle_out * 1e6),
+        ("cm_excursion_mv", 43.0),
+        ("en_before", 8),
+        ("en_after", 1),
+        ("fine_before", 8),
+        ("fine_after", 8),
+        ("pin_errors", 0),
+        ("switch_ns", 5.0),
+    ])
+
+
 def main():
     bad_folder = HERE / "bad"
     bad_folder.mkdir(exist_ok=True)
@@ -356,6 +428,7 @@ def main():
     make_noise_budget(HERE / "noise_budget")
     make_startup(HERE / "startup", bad_folder)
     make_presets(HERE / "presets")
+    make_cosim(HERE / "cosim")
     print("done")
 
 
