@@ -58,12 +58,56 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
+* enable patterns of coarse codes 0 to 10
+compose en0v values 1 0 1 0 1 0 1 0 1 0 1
+compose en1v values 1 0 1 0 1 0 1 0 1 1 0
+compose en2v values 1 0 1 0 1 0 1 1 0 0 0
+compose en3v values 1 0 1 0 1 1 0 0 0 0 0
+compose en4v values 1 0 1 1 0 0 0 0 0 0 0
+compose en5v values 1 1 0 0 0 0 0 0 0 0 0
+
 op
 let level = v(vdd)
 set supply = $&level
 
+* transconductance at fine 0 and 15 at coarse codes 0 to 9
+foreach fine 0 15
+  let high = $supply * ($fine gt 0)
+  alter vfine0 dc = high
+  alter vfine1 dc = high
+  alter vfine2 dc = high
+  alter vfine3 dc = high
+  foreach code 0 1 2 3 4 5 6 7 8 9
+    let level = $supply * en0v[$code]
+    alter ven0 dc = level
+    let level = $supply * en1v[$code]
+    alter ven1 dc = level
+    let level = $supply * en2v[$code]
+    alter ven2 dc = level
+    let level = $supply * en3v[$code]
+    alter ven3 dc = level
+    let level = $supply * en4v[$code]
+    alter ven4 dc = level
+    let level = $supply * en5v[$code]
+    alter ven5 dc = level
+    let nominal = 11e6 / 1.618 ^ (10 - $code)
+    let start = nominal / 30
+    let stop = nominal * 4
+    ac dec 10 $&start $&stop
+    let gma = -i(vmpa) / (v(inpa) - v(inna))
+    let gmb = -i(vmpb) / (v(inpb) - v(innb))
+    wrdata gm_c{$code}_f{$fine}.dat gma gmb
+    destroy
+  end
+end
+
 * transconductance at every fine code, code 10, from a thirtieth to four times the cutoff
 alter ven0 dc = $supply
+alter ven1 dc = 0
+alter ven2 dc = 0
+alter ven3 dc = 0
+alter ven4 dc = 0
+alter ven5 dc = 0
 let start = 11e6 / 30
 let stop = 11e6 * 4
 foreach fine 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15

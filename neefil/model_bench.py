@@ -28,6 +28,7 @@ TRANSIENT_DECK = Path("model/hd3_model.sp")
 COARSE_CODES = range(11)
 FINE_CODES = range(16)
 FINE_NOMINAL = 8
+FINE_EDGES = (0, 15)
 COARSE_TOP = 10
 STEP_RATIO = 1.618
 
@@ -215,25 +216,36 @@ class OtaFit:
     fine: dict = None  # fine -> transconductance and poles at code 10
     a3: dict = None    # fine -> third-order coefficient at code 10
 
+    edges: dict = None  # (coarse, fine) -> transconductance and poles at fine 0 and 15
+
     def parameters(self, coarse, fine, vcm):
-        """Model parameters at one code pair, scaled from fine 8 by the fine bench at code 10."""
-        nominal = self.gm[coarse]
+        """Model parameters at one code pair.
+
+        At fine 8 they are the block bench's. Elsewhere each is the code-10 value at that
+        fine code times its ratio to code 10, which is measured at fine 0, 8 and 15 and
+        interpolated in between; the output conductance follows gm.
+        """
+        names = ("gm", "fx", "fp", "fq")
         if fine == FINE_NOMINAL:
-            scale = {"gm": 1.0, "fx": 1.0, "fp": 1.0, "fq": 1.0}
-        elif self.fine is None:
+            values = {name: getattr(self.gm[coarse], name) for name in names}
+        elif self.fine is None or self.edges is None:
             raise MeasureError(f"fine code {fine} needs the fine bench")
         else:
-            # gm follows the tail, each pole and the output conductance its own current
-            top, reference = self.fine[fine], self.fine[FINE_NOMINAL]
-            scale = {name: getattr(top, name) / getattr(reference, name) for name in ("gm", "fx", "fp", "fq")}
+            measured = {FINE_NOMINAL: self.gm[coarse]}
+            for edge in FINE_EDGES:
+                measured[edge] = self.fine[edge] if coarse == COARSE_TOP else self.edges[coarse, edge]
+            codes = sorted(measured)
+            values = {}
+            for name in names:
+                ratios = [getattr(measured[code], name) / getattr(self.fine[code], name) for code in codes]
+                values[name] = getattr(self.fine[fine], name) * float(np.interp(fine, codes, ratios))
         a3 = 0.0
         if self.a3:
             ends = sorted(self.a3)
             a3 = float(np.interp(fine, ends, [self.a3[end] for end in ends]))
-        return {"gm": nominal.gm * scale["gm"], "a3": a3, "fx": nominal.fx * scale["fx"],
-                "fp": nominal.fp * scale["fp"], "fq": nominal.fq * scale["fq"],
-                "go": self.go[coarse] * scale["gm"], "co": self.co[coarse],
-                "ci": self.ci[coarse], "vcm": vcm}
+        values.update({"a3": a3, "go": self.go[coarse] * values["gm"] / self.gm[coarse].gm,
+                       "co": self.co[coarse], "ci": self.ci[coarse], "vcm": vcm})
+        return values
 
 
 def nominal_cutoff(coarse):
@@ -283,13 +295,20 @@ def fit_fine(folder, fits):
             with _about(path):
                 fine[code] = fit_transconductance(frequency, columns[f"gm{side}"])
         a3 = {}
-        for code in (0, 15):
+        for code in FINE_EDGES:
             path = folder / f"a3_f{code}.dat"
             _, table = read_wrdata(path, "time", columns=5)
             voltage, current = {"a": (1, 2), "b": (3, 4)}[side]
             with _about(path):
                 a3[code], _ = third_order(table[:, 0], table[:, voltage], table[:, current], 1e-5)
-        fits[name].fine, fits[name].a3 = fine, a3
+        edges = {}
+        for coarse in COARSE_CODES[:-1]:
+            for code in FINE_EDGES:
+                path = folder / f"gm_c{coarse}_f{code}.dat"
+                frequency, columns = _complex_table(path, "frequency", ("gma", "gmb"))
+                with _about(path):
+                    edges[coarse, code] = fit_transconductance(frequency, columns[f"gm{side}"])
+        fits[name].fine, fits[name].a3, fits[name].edges = fine, a3, edges
 
 
 # The model filter
@@ -409,13 +428,18 @@ def sweep(folder):
     (folder / "spectrum_model.csv").write_text("\n".join(lines) + "\n")
 
     values = list(cutoffs.values())
+    fit_error = max(fit.error for entry in fits.values()
+                    for group in (entry.gm, entry.fine, entry.edges) for fit in group.values())
     figures = [("sweep_runs", len(runs)), ("sweep_fc_min_hz", min(values)),
-               ("sweep_fc_max_hz", max(values))]
+               ("sweep_fc_max_hz", max(values)), ("gm_fit_err_pct", fit_error * 100.0)]
     figures += [(f"sweep_fc_c{coarse}_f{fine}_hz", cutoffs[coarse, fine])
                 for coarse in COARSE_CODES for fine in (0, 8, 15)]
     figures += [(f"model_hd3_f{fine}_dbc", hd3[fine, 100].hd3_dbc) for fine in HD3_FINE_CODES]
     figures += _parameter_figures(fits, sense)
-    figures += [(f"{name}_a3_f{fine}", fit.a3[fine]) for name, fit in fits.items() for fine in (0, 15)]
+    figures += [(f"{name}_a3_f{fine}", fit.a3[fine]) for name, fit in fits.items() for fine in FINE_EDGES]
+    if fit_error > FIT_LIMIT:
+        raise MeasureError(f"transconductance fit off by {fit_error * 100:.2f} % (at most "
+                           f"{FIT_LIMIT * 100:.0f} %)")
     return figures
 
 

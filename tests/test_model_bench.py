@@ -136,9 +136,13 @@ def fit_of(scale_fp):
                for code in range(11)}
     fine = {code: model_bench.Transconductance(1e-4 * (1 + code / 8), 1e9, 3e7 * scale_fp ** code, 6e7, 0.0)
             for code in range(16)}
+    # Every code scales with the fine code as code 10 does
+    edges = {(coarse, code): model_bench.Transconductance(
+        nominal[coarse].gm * fine[code].gm / fine[8].gm, 1e9, 3e7 * scale_fp ** (code - 8), 6e7, 0.0)
+        for coarse in range(10) for code in (0, 15)}
     return model_bench.OtaFit(nominal, {code: 1e-7 for code in range(11)},
                               {code: 1e-13 for code in range(11)}, {code: 5e-14 for code in range(11)},
-                              fine, {0: 10.0, 15: 2.5})
+                              fine, {0: 10.0, 15: 2.5}, edges)
 
 
 def test_parameters_at_fine_8_are_the_measured_ones():
@@ -153,6 +157,16 @@ def test_parameters_scale_with_the_fine_bench():
     assert values["fp"] == pytest.approx(3e7 / 1.05 ** 8)
     assert values["go"] == pytest.approx(1e-7 / 2)
     assert values["a3"] == pytest.approx(10.0)
+
+
+def test_parameters_between_the_measured_fine_codes():
+    fit = fit_of(1.0)
+    # Code 5 at fine 15 carries 10 % more than code 10's shape says; fine 12 gets part of it
+    entry = fit.edges[5, 15]
+    fit.edges[5, 15] = model_bench.Transconductance(entry.gm * 1.1, entry.fx, entry.fp, entry.fq, 0.0)
+    base = 1e-5 * 1.618 ** 5 * (1 + 12 / 8) / 2
+    assert fit.parameters(5, 12, 0.45)["gm"] == pytest.approx(base * (1 + 0.1 * 4 / 7))
+    assert fit.parameters(5, 15, 0.45)["gm"] == pytest.approx(1e-5 * 1.618 ** 5 * (1 + 15 / 8) / 2 * 1.1)
 
 
 def test_parameters_need_the_fine_bench_away_from_fine_8():
