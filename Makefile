@@ -11,7 +11,7 @@ CORNER ?= tt
 # the specification's corners, read from its limits
 CORNERS = $(shell $(PYTHON) -c "import tomllib; print(*(c['name'] for c in tomllib.load(open('signoff/neefil.limits.toml', 'rb'))['corner']))")
 
-.PHONY: all generate netlist test sim presets crossings noise-budget model logic flow cosim sweep signoff clean
+.PHONY: all generate netlist test sim presets crossings noise-budget model logic flow logic-plot cosim sweep signoff clean
 
 all: netlist
 
@@ -110,6 +110,12 @@ crossings: netlist layout
 # Print the output noise of each device group at the top code, at tt
 noise-budget: netlist layout
 	signoff sim signoff/neefil.toml noise_budget --corner tt --out $(BUILD)/noise_budget
+
+# A small picture of the tuning register's routed layout, after make flow
+FLOW_GDS ?= $(BUILD)/flow/results/ihp-sg13g2/tune_ctrl/base/6_final.gds
+
+logic-plot:
+	$(PYTHON_EXE) layout/plot_layout.py $(FLOW_GDS) doc/figures/tune_ctrl_layout.png
 
 # Compile the Verilog-A OTA model
 MODEL := $(BUILD)/model

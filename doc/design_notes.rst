@@ -708,3 +708,82 @@ ff_hot     14.7 us             42.1 us             0.52 us
 
 Recovery from ``vdd`` at code 0 is limited by the code-0 currents on 10 pF, because
 the start-up chargers only pull up. It is recorded here and not claimed by a row.
+
+
+OTA model: one mirror pole was not enough
+-----------------------------------------
+
+The first cut of ``model/ota.va`` lagged the pair current by one pole, fitted to
+the OTA's short-circuit transconductance from a thirtieth to four times each code's
+cutoff. At code 10 the fit missed the measured response by up to 10 % at twice the
+cutoff: the phase at the cutoff was 30 degrees while the magnitude had fallen only
+10 %, which no single pole gives. Half of each output current runs through the
+array's one-unit device alone and half through the PMOS 1:1 mirror as well, so the
+response is a mirror pole times the mean of a direct path and a path with a second
+pole. The feed cascodes add a third pole. The model now has all three (``fx``,
+``fp``, ``fq``), and the fit is within 0.3 % at every code (``model`` bench, tt,
+extracted array).
+
+The first comparison then gave 2.08 % at code 10 (``signoff sim`` of the ``model``
+bench at tt), against 0.2 % or less at the other codes. The transconductance had
+been taken against the source voltage, before the fixture's 1 kOhm, and the code-10
+value was then taken again from the fine sweep, which had no correction for it. At
+11 MHz the 135 fF input of each side takes 0.9 % of the signal across that resistor.
+The block bench now divides the output current by the voltage at the gates, and
+the input and output admittances by the voltage at their own nodes. The largest
+difference fell to 0.82 %, at code 10.
+
+The parasitics that the model carries are larger than the first estimate suggested:
+each side of an OTA has about 190 fF at its output and 135 fF at its input, and each
+common-mode loop adds 16.5 fF of sense load on each side of its node. Node v1 holds
+three outputs, two inputs and one sense, about 0.87 pF on each 4.9 pF plate, so
+leaving them out would move the cutoff by about 8 %.
+
+Model sweep: sweep windows and record lengths
+---------------------------------------------
+
+The first ``make sweep`` failed at four corners, and each failure stopped the run
+with its reason. At ss_cold and ss_hot the model's sweep started at a twentieth of
+the nominal cutoff of code 0, above a tenth of the lowest cutoff (41.6 kHz at
+ss_cold, fine 0), where the cutoff measure takes its reference. At the other
+corners the transient kept exactly the four periods that the HD3 measure needs, and
+rounding left the record a hair short. The model sweep now starts at a fiftieth of
+the nominal cutoff, and each transient keeps a tenth of a period more than it
+analyses.
+
+The first sweep took fine codes other than 8 from the code-10 fine sweep alone,
+scaling every code's gm and poles by the same curve and its output conductance by
+its gm. Against the ``ac`` bench of the sign-off run at tt, its cutoffs were up to
+4.6 % low at fine 0 and 2.6 % high at fine 15 at code 0, although the same model
+agreed within 0.2 % at fine 8. Measuring gm at every code at fine 0 and 15 did not
+move them. The output conductance was the cause: at code 0 it is 12 % of gm on each
+side, three outputs load node v1, and it does not follow gm as the tail current
+changes. The sweep now measures gm, the poles and the input and output admittances
+at every code at fine 0 and 15 too, and interpolates between fine 0, 8 and 15. Its
+largest difference from the transistors at tt became 0.66 % at fine 0 and 1.14 % at
+fine 15, both at code 10 (``signoff sim benches/sweep.toml sweep`` at tt against the
+sign-off run's ``ac`` bench, extracted array).
+
+Tuning register: Verilator's start-up state
+-------------------------------------------
+
+Run in Verilator from its default all-zero state, the logic bench failed its first
+check: before the first clock edge the outputs read coarse 0, fine 0 and en 000000.
+The synchroniser's output starts low, so the asynchronous reset of the output
+register sees no falling edge, and Verilator, unlike Icarus, does not treat the
+start as one. Silicon holds the register in reset while that line is low. The
+Verilator run of the bench now starts every flip-flop at 1
+(``+verilator+rand+reset+1``), so the reset edge happens, and unknown power-up
+values are left to the Icarus reset test, which counts every unknown output bit.
+
+Co-simulation: one Icarus run for each ngspice process
+------------------------------------------------------
+
+In the ``cosim`` bench an operating point ahead of the transient used up the Icarus
+run inside ``d_cosim`` (the transient stopped with "This VVP simulation has already
+run and can not be reused"). The deck now finds the cutoff of the loaded code with
+plain drivers at coarse 10, fine 8, and only then puts the register in their place
+with ``alterparam`` and ``reset`` for the one transient. Also, ``d_cosim`` holds every
+output low until its first time step, so the operating point saw every weight off.
+The wrapper inverts the bits that are high in reset and the deck's port list
+inverts them back, so the operating point sees the reset code (coarse 5, fine 8).

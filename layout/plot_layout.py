@@ -1,6 +1,9 @@
-"""Draw the mirror array's layout into a small PNG with KLayout, in the kit's layer colours.
+"""Draw a layout into a small PNG with KLayout, in the kit's layer colours.
 
     $PYTHON_EXE layout/plot_layout.py [build/layout/mirror_array.gds] [doc/figures/mirror_array_layout.png]
+
+The mirror array is the default; the tuning register's routed GDS from the flow is drawn
+the same way.
 
 Run with the Python that has the klayout module ($PYTHON_EXE). The image shows the
 diffusion, poly, Metal1 to Metal3 and the n-well, from the layout's whole extent.

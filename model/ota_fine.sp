@@ -70,14 +70,14 @@ op
 let level = v(vdd)
 set supply = $&level
 
-* transconductance at fine 0 and 15 at coarse codes 0 to 9
+* transconductance and admittances at fine 0 and 15 at every coarse code
 foreach fine 0 15
   let high = $supply * ($fine gt 0)
   alter vfine0 dc = high
   alter vfine1 dc = high
   alter vfine2 dc = high
   alter vfine3 dc = high
-  foreach code 0 1 2 3 4 5 6 7 8 9
+  foreach code 0 1 2 3 4 5 6 7 8 9 10
     let level = $supply * en0v[$code]
     alter ven0 dc = level
     let level = $supply * en1v[$code]
@@ -93,11 +93,38 @@ foreach fine 0 15
     let nominal = 11e6 / 1.618 ^ (10 - $code)
     let start = nominal / 30
     let stop = nominal * 4
+
+    * inputs driven, outputs shorted
     ac dec 10 $&start $&stop
     let gma = -i(vmpa) / (v(inpa) - v(inna))
     let gmb = -i(vmpb) / (v(inpb) - v(innb))
-    wrdata gm_c{$code}_f{$fine}.dat gma gmb
+    let yina = -i(vinpa) / v(inpa)
+    let yinb = -i(vinpb) / v(inpb)
+    wrdata gm_c{$code}_f{$fine}.dat gma gmb yina yinb
     destroy
+
+    * outputs driven, inputs at rest
+    alter vinpa acmag = 0
+    alter vinna acmag = 0
+    alter vinpb acmag = 0
+    alter vinnb acmag = 0
+    alter vmpa acmag = 0.5
+    alter vmna acmag = 0.5
+    alter vmpb acmag = 0.5
+    alter vmnb acmag = 0.5
+    ac dec 10 $&start $&stop
+    let youta = -i(vmpa) / v(outpa)
+    let youtb = -i(vmpb) / v(outpb)
+    wrdata yout_c{$code}_f{$fine}.dat youta youtb
+    destroy
+    alter vinpa acmag = 0.5
+    alter vinna acmag = 0.5
+    alter vinpb acmag = 0.5
+    alter vinnb acmag = 0.5
+    alter vmpa acmag = 0
+    alter vmna acmag = 0
+    alter vmpb acmag = 0
+    alter vmnb acmag = 0
   end
 end
 

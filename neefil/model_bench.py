@@ -141,12 +141,16 @@ def transconductance_response(frequency, gm, fx, fp, fq):
     return 0.5 * mirror * (1.0 + 1.0 / (1.0 + s / fq))
 
 
+# Starting poles of the fit, as multiples of the sweep's nominal cutoff (fx, fp, fq): the
+# feed pole far out, or near the mirror pole where the low codes' weak-inversion feed sits
+FIT_STARTS = ((25.0, 3.0, 6.0), (3.0, 3.0, 1e3), (1.5, 6.0, 1e3), (6.0, 1.5, 3.0))
+
+
 def fit_transconductance(frequency, response):
     """gm and the three poles, from a sweep that reaches a few times the cutoff."""
     frequency = np.asarray(frequency, dtype=float)
     response = np.asarray(response, dtype=complex)
-    top = frequency[-1]
-    start = np.log([abs(response[0]), 25.0 * top / 4.0, 3.0 * top / 4.0, 6.0 * top / 4.0])
+    nominal = frequency[-1] / 4.0
     lower = np.log([abs(response[0]) / 2.0, frequency[0], frequency[0], frequency[0]])
     upper = np.log([abs(response[0]) * 2.0, 1e11, 1e11, 1e11])
 
@@ -155,12 +159,18 @@ def fit_transconductance(frequency, response):
         error = (response - transconductance_response(frequency, *values)) / np.abs(response)
         return np.concatenate([error.real, error.imag])
 
-    solution = least_squares(residual, np.clip(start, lower, upper), bounds=(lower, upper),
-                             max_nfev=2000)
-    if not solution.success:
-        raise MeasureError(f"transconductance fit failed: {solution.message}")
-    gm, fx, fp, fq = np.exp(solution.x)
-    return Transconductance(gm, fx, fp, fq, float(np.max(np.abs(solution.fun))))
+    # Keep the best of a few starts, because the low codes' poles are near-equal
+    best = None
+    for multiples in FIT_STARTS:
+        start = np.log([abs(response[0])] + [multiple * nominal for multiple in multiples])
+        solution = least_squares(residual, np.clip(start, lower, upper), bounds=(lower, upper),
+                                 max_nfev=2000)
+        if solution.success and (best is None or solution.cost < best.cost):
+            best = solution
+    if best is None:
+        raise MeasureError("transconductance fit failed from every start")
+    gm, fx, fp, fq = np.exp(best.x)
+    return Transconductance(gm, fx, fp, fq, float(np.max(np.abs(best.fun))))
 
 
 def fit_admittance(frequency, admittance, nominal):
@@ -217,34 +227,40 @@ class OtaFit:
     a3: dict = None    # fine -> third-order coefficient at code 10
 
     edges: dict = None  # (coarse, fine) -> transconductance and poles at fine 0 and 15
+    edge_admittances: dict = None  # (coarse, fine) -> (go, co, ci) at fine 0 and 15
 
     def parameters(self, coarse, fine, vcm):
         """Model parameters at one code pair.
 
-        At fine 8 they are the block bench's. Elsewhere each is the code-10 value at that
-        fine code times its ratio to code 10, which is measured at fine 0, 8 and 15 and
-        interpolated in between; the output conductance follows gm.
+        At fine 8 they are the block bench's. Elsewhere gm and each pole are the code-10
+        value at that fine code times its ratio to code 10, and the admittances are the
+        code's own; each is measured at fine 0, 8 and 15 and interpolated in between.
         """
         names = ("gm", "fx", "fp", "fq")
+        admittance = {"go": self.go[coarse], "co": self.co[coarse], "ci": self.ci[coarse]}
         if fine == FINE_NOMINAL:
             values = {name: getattr(self.gm[coarse], name) for name in names}
+            values.update(admittance)
         elif self.fine is None or self.edges is None:
             raise MeasureError(f"fine code {fine} needs the fine bench")
         else:
             measured = {FINE_NOMINAL: self.gm[coarse]}
+            admittances = {FINE_NOMINAL: admittance}
             for edge in FINE_EDGES:
-                measured[edge] = self.fine[edge] if coarse == COARSE_TOP else self.edges[coarse, edge]
+                measured[edge] = self.edges[coarse, edge]
+                admittances[edge] = dict(zip(("go", "co", "ci"), self.edge_admittances[coarse, edge]))
             codes = sorted(measured)
             values = {}
             for name in names:
                 ratios = [getattr(measured[code], name) / getattr(self.fine[code], name) for code in codes]
                 values[name] = getattr(self.fine[fine], name) * float(np.interp(fine, codes, ratios))
+            for name in ("go", "co", "ci"):
+                values[name] = float(np.interp(fine, codes, [admittances[code][name] for code in codes]))
         a3 = 0.0
         if self.a3:
             ends = sorted(self.a3)
             a3 = float(np.interp(fine, ends, [self.a3[end] for end in ends]))
-        values.update({"a3": a3, "go": self.go[coarse] * values["gm"] / self.gm[coarse].gm,
-                       "co": self.co[coarse], "ci": self.ci[coarse], "vcm": vcm})
+        values.update({"a3": a3, "vcm": vcm})
         return values
 
 
@@ -301,14 +317,22 @@ def fit_fine(folder, fits):
             voltage, current = {"a": (1, 2), "b": (3, 4)}[side]
             with _about(path):
                 a3[code], _ = third_order(table[:, 0], table[:, voltage], table[:, current], 1e-5)
-        edges = {}
-        for coarse in COARSE_CODES[:-1]:
+        edges, admittances = {}, {}
+        for coarse in COARSE_CODES:
             for code in FINE_EDGES:
                 path = folder / f"gm_c{coarse}_f{code}.dat"
-                frequency, columns = _complex_table(path, "frequency", ("gma", "gmb"))
+                frequency, columns = _complex_table(path, "frequency", ("gma", "gmb", "yina", "yinb"))
                 with _about(path):
                     edges[coarse, code] = fit_transconductance(frequency, columns[f"gm{side}"])
-        fits[name].fine, fits[name].a3, fits[name].edges = fine, a3, edges
+                    _, capacitance = fit_admittance(frequency, columns[f"yin{side}"], nominal_cutoff(coarse))
+                path = folder / f"yout_c{coarse}_f{code}.dat"
+                frequency, columns = _complex_table(path, "frequency", ("youta", "youtb"))
+                with _about(path):
+                    conductance, output = fit_admittance(
+                        frequency, columns[f"yout{side}"] - 1.0 / SENSE_OHM, nominal_cutoff(coarse))
+                admittances[coarse, code] = (conductance, output, capacitance)
+        fits[name].fine, fits[name].a3 = fine, a3
+        fits[name].edges, fits[name].edge_admittances = edges, admittances
 
 
 # The model filter

@@ -139,10 +139,12 @@ def fit_of(scale_fp):
     # Every code scales with the fine code as code 10 does
     edges = {(coarse, code): model_bench.Transconductance(
         nominal[coarse].gm * fine[code].gm / fine[8].gm, 1e9, 3e7 * scale_fp ** (code - 8), 6e7, 0.0)
-        for coarse in range(10) for code in (0, 15)}
+        for coarse in range(11) for code in (0, 15)}
+    admittances = {(coarse, code): (1e-7 * fine[code].gm / fine[8].gm, 1e-13, 5e-14)
+                   for coarse in range(11) for code in (0, 15)}
     return model_bench.OtaFit(nominal, {code: 1e-7 for code in range(11)},
                               {code: 1e-13 for code in range(11)}, {code: 5e-14 for code in range(11)},
-                              fine, {0: 10.0, 15: 2.5}, edges)
+                              fine, {0: 10.0, 15: 2.5}, edges, admittances)
 
 
 def test_parameters_at_fine_8_are_the_measured_ones():
