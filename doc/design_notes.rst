@@ -787,3 +787,19 @@ with ``alterparam`` and ``reset`` for the one transient. Also, ``d_cosim`` holds
 output low until its first time step, so the operating point saw every weight off.
 The wrapper inverts the bits that are high in reset and the deck's port list
 inverts them back, so the operating point sees the reset code (coarse 5, fine 8).
+
+Model block bench: the common-mode loop's charger on its sense pins
+-------------------------------------------------------------------
+
+After the admittances were measured at fine 0 and 15, the sweep still put the model's
+cutoffs 18 % under the transistors' at code 0, ff_hot, and 5 % under at code 10, at
+every fine code, while the other corners agreed within 1.5 %. The block bench held
+the OTA's outputs 330 mV under ``vcm`` there. Each common-mode loop sensed its
+outputs through 1 GOhm into 1 uF, to leave the loop open at AC, but the loop's
+start-up charger drives the same sense pins, and its leakage at 85 C across 1 GOhm
+lifted the sensed level by that much. The sense resistor is now 1 MOhm, whose
+conductance the fit takes off the output admittance exactly, and the block bench
+reports each OTA's output common mode at code 0, fine 8 and fails beyond 20 mV. At
+ff_hot the error fell to 5.4 mV, and the model's cutoffs to within 1.8 % of the
+``ac`` bench at fine 0 and 15 (``signoff sim benches/sweep.toml sweep`` at ff_hot
+against the sign-off run's ``ac`` bench, extracted array).

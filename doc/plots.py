@@ -39,14 +39,14 @@ def figures_of(path):
 def write(path, lines):
     """Put a table into the datasheet between its two marker comments."""
     datasheet, name = path.parent.parent / "datasheet.rst", path.stem
-    begin = f".. generated table {name}, written by doc/plots.py"
-    end = f".. end of table {name}"
+    begin = f".. generated table {name}, written by doc/plots.py\n"
+    end = f".. end of table {name}\n"
     text = datasheet.read_text()
     if text.count(begin) != 1 or text.count(end) != 1:
         raise SystemExit(f"{datasheet}: no single place for table {name}")
     head, rest = text.split(begin)
     _, tail = rest.split(end)
-    datasheet.write_text(head + begin + "\n\n" + "\n".join(lines) + "\n" + end + tail)
+    datasheet.write_text(head + begin + "\n" + "\n".join(lines) + "\n" + end + tail)
     print(f"wrote table {name} into {datasheet}")
 
 
@@ -241,41 +241,89 @@ def model_parameter_table(run, tables):
     write(tables / "model_parameters.rst", lines)
 
 
-def results_table(run, tables):
-    limits = {}
+def limits():
+    """Every row of the specification and of the project, by name."""
+    rows = {}
     for config in (Path("signoff/neefil.limits.toml"), Path("signoff/neefil.toml")):
         for row in tomllib.load(config.open("rb")).get("spec", []):
-            limits[row["name"]] = row
-    pending = {line.split()[0].split(":")[-1] for line in Path("signoff/pending").read_text().splitlines()
-               if line.strip() and line.startswith("neefil:spec:")}
+            rows[row["name"]] = row
+    return rows
 
+
+def worst_values(run):
+    """Each row's entry nearest its limit, with that margin, from a run's values.csv."""
+    specs = limits()
     values = {}
     for row in csv.DictReader((run / "values.csv").open()):
         values.setdefault(row["row"], []).append(row)
-    rows = []
+    worst = {}
     for name, entries in values.items():
-        spec = limits.get(name)
+        spec = specs.get(name)
         if spec is None:
             continue
 
-        # The worst entry is the one nearest its limit
         def margin(entry):
             value = float(entry["value"])
             gaps = [value - spec["min"]] if "min" in spec else []
             gaps += [spec["max"] - value] if "max" in spec else []
             return min(gaps) if gaps else math.inf
-        worst = min(entries, key=margin)
-        bound = " to ".join(f"{spec[key]:g}" for key in ("min", "max") if key in spec)
-        if "min" in spec and "max" not in spec:
-            bound = f"at least {spec['min']:g}"
-        if "max" in spec and "min" not in spec:
-            bound = f"at most {spec['max']:g}"
-        status = "unmet, pending" if name in pending else ("stretch" if spec.get("stretch") else "met")
-        rows.append([name, f"{bound} {spec.get('unit', '')}".strip(),
-                     f"{float(worst['value']):.4g} {worst['unit']}".strip(), worst["where"],
-                     worst["netlist"], status])
-    lines = table(["row", "limit", "worst", "where", "netlist", "status"], rows)
+        entry = min(entries, key=margin)
+        worst[name] = (float(entry["value"]), entry["unit"], entry["where"], margin(entry))
+    return worst
+
+
+def limit_text(spec):
+    unit = spec.get("unit", "")
+    if "min" in spec and "max" in spec:
+        text = f"{spec['min']:g} to {spec['max']:g}"
+    elif "min" in spec:
+        text = f">= {spec['min']:g}"
+    else:
+        text = f"<= {spec['max']:g}"
+    return f"{text} {unit}".strip()
+
+
+def pending_rows():
+    return {line.split()[0].split(":")[-1] for line in Path("signoff/pending").read_text().splitlines()
+            if line.startswith("neefil:spec:")}
+
+
+def results_table(run, tables):
+    specs, pending = limits(), pending_rows()
+    rows = []
+    for name, (value, unit, where, _) in worst_values(run).items():
+        spec = specs[name]
+        status = "stretch, unmet" if spec.get("stretch") else ("unmet, pending" if name in pending else "met")
+        rows.append([f"``{name}``", limit_text(spec), f"{value:.4g} {unit}".strip(), where, status])
+    lines = table(["row", "limit", "worst", "where", "status"], rows)
     write(tables / "results.rst", lines)
+
+
+def readme_table(run, schematic):
+    """The README's results, extracted array against the schematic, with margins."""
+    specs = limits()
+    extracted, drawn = worst_values(run), worst_values(schematic) if schematic else {}
+    lines = ["| Row | Worst, schematic | Worst, extracted array | Limit | Margin, in the limit's unit |",
+             "| --- | --- | --- | --- | --- |"]
+    for name, (value, unit, where, margin) in extracted.items():
+        spec = specs[name]
+        if name in drawn:
+            other = f"{drawn[name][0]:.4g} ({drawn[name][2]})"
+        else:
+            if spec["figure"].split(".")[0] in ("logic", "flow"):
+                other = "logic, no schematic"
+            else:
+                other = "not run (mismatch)" if spec.get("samples") else "not run"
+        lines.append(f"| `{name}` | {other} | {value:.4g} ({where}) | {limit_text(spec)} | {margin:+.3g} |")
+    readme = Path("README.md")
+    begin, end = "<!-- results table, written by doc/plots.py -->", "<!-- end of results table -->"
+    text = readme.read_text()
+    if text.count(begin) != 1 or text.count(end) != 1:
+        raise SystemExit("README.md: no single place for the results table")
+    head, rest = text.split(begin)
+    _, tail = rest.split(end)
+    readme.write_text(head + begin + "\n" + "\n".join(lines) + "\n" + end + tail)
+    print("wrote the results table into README.md")
 
 
 def main():
@@ -283,6 +331,8 @@ def main():
     parser.add_argument("--run", type=Path, default=Path("build/signoff/neefil/spec"),
                         help="spec folder of a whole sign-off run")
     parser.add_argument("--sweep", type=Path, default=Path("build/sweep"), help="folder of make sweep")
+    parser.add_argument("--schematic", type=Path, default=None,
+                        help="spec folder of a schematic run of the same benches, for the README")
     parser.add_argument("--out", type=Path, default=Path("doc"))
     arguments = parser.parse_args()
     figures, tables = arguments.out / "figures", arguments.out / "tables"
@@ -296,6 +346,7 @@ def main():
     hd3_table(arguments.run, tables)
     model_parameter_table(arguments.run, tables)
     results_table(arguments.run, tables)
+    readme_table(arguments.run, arguments.schematic)
 
 
 if __name__ == "__main__":

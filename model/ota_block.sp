@@ -1,9 +1,11 @@
 Neefil OTA block bench for the model parameters
 
 * The filter's ota (a) and its input ota_input (b), each with its own DAC, bias and
-* common-mode loop. Each loop senses its outputs through 1 GOhm into 1 uF, so it sets the
-* operating point and is open at every AC frequency; the fit takes the 1 GOhm off the
-* output admittance.
+* common-mode loop. Each loop senses its outputs through 1 MOhm into 1 uF, so it sets the
+* operating point and is open at every AC frequency; the fit takes the 1 MOhm off the
+* output admittance. The resistor is kept low because the loop's start-up charger
+* drives the sense pins: through 1 GOhm its leakage at ff_hot lifted the sensed level
+* and held the outputs 330 mV under vcm.
 .include $ROOT/netlist/ota.spice
 .include $ROOT/netlist/neefil.spice
 .include $ROOT/benches/pins.spice
@@ -13,8 +15,8 @@ xdaca vdd 0 iref fine0 fine1 fine2 fine3 vtaila vbna fine_dac
 xbiasa vdd 0 vbna vcma vbpa bias
 xduta vdd 0 vtaila inpa inna outpa outna vca vcba en0 en1 en2 en3 en4 en5 ota
 xcma vdd 0 vbpa vcma spa sna vca vcba cmfb
-rspa outpa spa 1g
-rsna outna sna 1g
+rspa outpa spa 1meg
+rsna outna sna 1meg
 cspa spa sxpa 1u
 csna sna sxna 1u
 vsxpa sxpa 0 dc 0 ac 0
@@ -26,8 +28,8 @@ xdacb vdd 0 irefb fine0 fine1 fine2 fine3 vtailb vbnb fine_dac
 xbiasb vdd 0 vbnb vcmb vbpb bias
 xdutb vdd 0 vtailb inpb innb outpb outnb vcb vcbb en0 en1 en2 en3 en4 en5 ota_input
 xcmb vdd 0 vbpb vcmb spb snb vcb vcbb cmfb
-rspb outpb spb 1g
-rsnb outnb snb 1g
+rspb outpb spb 1meg
+rsnb outnb snb 1meg
 cspb spb 0 1u
 csnb snb 0 1u
 
@@ -71,6 +73,19 @@ let level = v(vdd)
 set supply = $&level
 let vcm_v = v(vcma)
 echo "vcm = $&vcm_v" > block.txt
+
+* output common mode of both OTAs at code 0, fine 8, where the loop has least authority
+alter vfine3 dc = $supply
+alter ven1 dc = $supply
+alter ven2 dc = $supply
+alter ven3 dc = $supply
+alter ven4 dc = $supply
+alter ven5 dc = $supply
+op
+let error_a = (v(outpa) + v(outna)) / 2 - v(vcma)
+let error_b = (v(outpb) + v(outnb)) / 2 - v(vcmb)
+echo "cm_error_a = $&error_a" >> block.txt
+echo "cm_error_b = $&error_b" >> block.txt
 
 * transconductance and admittances at every coarse code, fine 8, from a thirtieth to
 * four times the code's cutoff (about 11 MHz at code 10)

@@ -33,11 +33,14 @@ COARSE_TOP = 10
 STEP_RATIO = 1.618
 
 # The block benches sense each output through this resistor into a common-mode loop
-SENSE_OHM = 1e9
+SENSE_OHM = 1e6
 
 # Admittances are fitted from a quarter to twice the nominal cutoff, where they set the
 # filter's poles
 ADMITTANCE_BAND = (0.25, 2.0)
+
+# The block bench's outputs must sit this close to vcm
+CM_LIMIT = 0.020
 
 # A transconductance fit worse than this fails the bench
 FIT_LIMIT = 0.02
@@ -274,7 +277,15 @@ SIDES = (("a", "ota"), ("b", "ota_input"))
 
 def fit_block(folder):
     """Both OTAs' parameters at fine 8, from the block bench's files."""
-    vcm = read_settings(folder / "block.txt", ("vcm",))["vcm"]
+    settings = read_settings(folder / "block.txt", ("vcm", "cm_error_a", "cm_error_b"))
+    vcm = settings["vcm"]
+
+    # The block bench must hold the outputs where the filter holds them
+    for side in ("a", "b"):
+        error = settings[f"cm_error_{side}"]
+        if abs(error) > CM_LIMIT:
+            raise MeasureError(f"block bench: output common mode of OTA {side} is {error * 1e3:.1f} mV "
+                               f"from vcm at code 0, fine 8 (at most {CM_LIMIT * 1e3:.0f} mV)")
     fits = {}
     for side, name in SIDES:
         gm, go, co, ci = {}, {}, {}, {}
