@@ -2,25 +2,47 @@ Neefil datasheet
 ================
 
 Neefil is a fully differential second-order Butterworth gm-C low-pass filter for
-the baseband of a low-IF receiver, built with 1.2 V ``sg13_lv`` devices on IHP
-SG13G2. Four OTAs form a Tow-Thomas biquad on two pairs of MIM integrating
-capacitors. Each OTA divides its pair current through a golden-ratio mirror array
-(the coarse code, six enables), and a 4-bit tail DAC sets the pair current (the
-fine code). One common-mode loop holds each filter node.
+the channel select of a low-IF receiver, built with 1.2 V ``sg13_lv`` devices on IHP
+SG13G2. Four identical OTAs form a Tow-Thomas biquad on two pairs of MIM integrating
+capacitors, C1 of 2.5 pF and C2 of 5 pF differential. Its cutoff tunes from below
+100 kHz to above 10 MHz in eleven overlapping bands.
 
-The mirror array of every OTA is drawn (see "Drawn mirror array" below). The
-tables of cutoffs and corner figures further down come from the first cut's
-schematics with estimated wire loads, simulated by ``signoff sim`` one bench at one
-corner, and the coarse- and fine-step rows of the top band and the stretch goals
-from CI's ``signoff run`` of that cut on 2026-12-25. They are kept as the record of
-the schematic. The figures on the extracted array, the worst at each row with its
-margin, are in the README's results table. No figure comes from the model, which
-is not built yet.
+Each OTA is a PMOS source-coupled pair whose drain currents are divided by a
+golden-ratio mirror array before they reach the outputs. The array's six weights of
+5, 8, 21, 55, 144 and 377 unit fingers (1, x, x^3, x^5, x^7 and x^9 with x = 1.618)
+form the diode side against a one-unit output device, so each coarse code divides
+gm, and the cutoff, by x^n. A 4-bit current DAC sets the pair's tail current within
+a band (the fine code), and a series ``rppd`` segment of each plate, switched by the
+same bits, places a zero on each OTA's mirror pole. One continuous-time common-mode
+loop holds each filter node at ``vcm``. The tuning register ``tune_ctrl`` loads the
+two codes and drives the code pins.
 
-Ports
------
+::
 
-.. list-table::
+    inp,inn -->[gm1]--> v1 ------------>[gm2]--> outp,outn
+                        ^  ^    C1               C2 |
+                        |  +--[gm3]<--+ v1          |
+                        +-----[gm4]<----------------+
+
+    fc = gm / (2 pi sqrt(2) C1),   Q = sqrt(C1 / C2) = 0.707,   gain = gm1 / gm4
+
+Every figure below says which run made it and whether it comes from the transistors
+with the drawn and extracted mirror array (every other cell from its schematic with
+estimated wire loads), from the transistors on the schematic, or from the OTA model.
+"The sign-off run" is CI's ``signoff run signoff/neefil.toml`` of this release on a
+clean clone, 2026-12-25, on the extracted array. "The sweep" is ``make sweep`` of the
+same sources on the same day, which runs the model at every corner.
+
+Using the filter
+----------------
+
+Supply the filter from 1.08 V to 1.32 V, sink 10 uA into ``iref`` from ``vdd``, and
+drive the inputs at the common mode that ``vcm`` gives (0.45 V at 1.2 V, tt). Each
+output drives up to 0.5 pF. The benches feed the inputs through 1 kOhm on each side
+and drive every code pin through 1 kOhm from a CMOS driver, which is how the figures
+were taken.
+
+.. list-table:: Filter ports (``neefil`` in ``netlist/neefil.spice``)
    :header-rows: 1
 
    * - Port
@@ -40,274 +62,906 @@ Ports
      - 10 uA reference current into the pin from ``vdd``
    * - ``fine0`` to ``fine3``
      - input
-     - fine code, binary, ``fine0`` is the least significant bit
+     - fine code, binary, ``fine0`` least significant, CMOS levels
    * - ``en0`` to ``en5``
      - input
-     - coarse enables of weights 5, 8, 21, 55, 144 and 377 unit fingers
+     - weight enables of 5, 8, 21, 55, 144 and 377 unit fingers, CMOS levels
    * - ``vcm``
      - output
-     - common-mode reference for the stage that drives the input
+     - common-mode reference for the stage that drives the inputs (gates only)
 
-Coarse codes
-------------
+Tuning register
+~~~~~~~~~~~~~~~
 
-A code enables the weights listed below on the diode side of each mirror, against
-an output device of 5 unit fingers, so the OTA's gm and the cutoff divide by the
-sum. The tuning logic, which is not built yet, is to clamp codes 11 to 15 to 10, so
-that no code turns every weight off.
+``rtl/tune_ctrl.sv`` holds the coarse and fine codes and drives the filter's code
+pins from flip-flops. Its outputs ``fine[3:0]`` and ``en[5:0]`` connect to
+``fine0`` to ``fine3`` and ``en0`` to ``en5``. Set the codes on ``coarse_in`` and
+``fine_in`` and raise ``load`` for one clock edge. The new code reaches the pins
+about 5 ns after that edge (``cosim`` bench), and the filter settles into the new
+band within a microsecond at the top code.
 
-.. list-table::
+.. list-table:: Tuning register ports
    :header-rows: 1
 
-   * - Code
-     - Enables
-     - Diode fingers
-   * - 0
-     - ``en0`` to ``en5``
-     - 610
-   * - 1
-     - ``en5``
-     - 377
-   * - 2
-     - ``en0`` to ``en4``
-     - 233
-   * - 3
-     - ``en4``
-     - 144
-   * - 4
-     - ``en0`` to ``en3``
-     - 89
-   * - 5
-     - ``en3``
-     - 55
-   * - 6
-     - ``en0`` to ``en2``
-     - 34
-   * - 7
-     - ``en2``
-     - 21
-   * - 8
-     - ``en0``, ``en1``
-     - 13
-   * - 9
-     - ``en1``
-     - 8
-   * - 10
-     - ``en0``
+   * - Port
+     - Direction
+     - Description
+   * - ``clk``
+     - input
+     - register clock, 50 MHz or less
+   * - ``rst_n``
+     - input
+     - asynchronous reset, active low; released on the second rising clock edge after it rises
+   * - ``load``
+     - input
+     - load strobe, sampled on the rising clock edge
+   * - ``coarse_in[3:0]``
+     - input
+     - coarse code to load, 0 to 10; 11 to 15 load as 10
+   * - ``fine_in[3:0]``
+     - input
+     - fine code to load, 0 to 15
+   * - ``coarse[3:0]``
+     - output
+     - coarse code in force, for read-back
+   * - ``fine[3:0]``
+     - output
+     - fine code pins
+   * - ``en[5:0]``
+     - output
+     - weight enables, decoded from the coarse code
+
+.. list-table:: Tuning registers
+   :header-rows: 1
+
+   * - Register
+     - Width
+     - Reset
+     - Loaded from
+     - Note
+   * - coarse
+     - 4
      - 5
+     - ``coarse_in`` on ``load``
+     - codes 11 to 15 clamp to 10, so no code turns every weight off
+   * - fine
+     - 4
+     - 8
+     - ``fine_in`` on ``load``
+     - drives ``fine[3:0]``
+   * - en
+     - 6
+     - ``001000``
+     - decoded from the clamped ``coarse_in`` on ``load``
+     - by the coarse code table below
 
-Cutoff at typical
------------------
+The coarse code c divides by x^n with n = 10 - c. An odd n enables the one weight
+x^n, and an even n every weight below x^(n+1), whose sum is x^n because
+x^2 = x + 1.
 
-The -3 dB cutoff against the gain at fc/10, at tt (``ac`` bench, schematic). Each
-band spans fine codes 0 to 15, and adjacent bands overlap.
+.. list-table:: Coarse codes
+   :header-rows: 1
+
+   * - Code
+     - ``en[5:0]``
+     - Diode fingers
+     - Division
+   * - 0
+     - ``111111``
+     - 610
+     - x^10 = 122.99
+   * - 1
+     - ``100000``
+     - 377
+     - x^9
+   * - 2
+     - ``011111``
+     - 233
+     - x^8
+   * - 3
+     - ``010000``
+     - 144
+     - x^7
+   * - 4
+     - ``001111``
+     - 89
+     - x^6
+   * - 5
+     - ``001000``
+     - 55
+     - x^5
+   * - 6
+     - ``000111``
+     - 34
+     - x^4
+   * - 7
+     - ``000100``
+     - 21
+     - x^3
+   * - 8
+     - ``000011``
+     - 13
+     - x^2
+   * - 9
+     - ``000010``
+     - 8
+     - x
+   * - 10
+     - ``000001``
+     - 5
+     - 1
+
+Choosing a code
+~~~~~~~~~~~~~~~
+
+Pick the coarse code whose band holds the cutoff you need, and then the fine code
+within it. Each band spans fine 0 to 15, about 2.2:1, and adjacent bands overlap at
+every corner, so the fine code is the only trim you need. The table gives the
+cutoff at tt at fine 0, 8 and 15, with the lowest and highest over the five corners
+in parentheses. Fine 0 and 15 come from the ``ac`` bench of the sign-off run at each
+corner and fine 8 at tt from the transistor filter of the ``model`` bench, all on
+the extracted array; the corner spread at fine 8 comes from the model in the sweep.
+
+.. generated table code_cutoff, written by doc/plots.py
 
 .. list-table::
    :header-rows: 1
 
-   * - Code
-     - Fine 0 (kHz)
-     - Fine 15 (kHz)
+   * - coarse
+     - fine 0
+     - fine 8
+     - fine 15
    * - 0
-     - 61.4
-     - 129.5
+     - 57.7 kHz (38.6 kHz to 86.4 kHz)
+     - 98 kHz (67.5 kHz to 145 kHz)
+     - 119 kHz (82.4 kHz to 174 kHz)
    * - 1
-     - 97.4
-     - 203.8
+     - 91.4 kHz (61.5 kHz to 137 kHz)
+     - 155 kHz (107 kHz to 229 kHz)
+     - 189 kHz (130 kHz to 277 kHz)
    * - 2
-     - 154.0
-     - 319.9
+     - 146 kHz (98.1 kHz to 219 kHz)
+     - 246 kHz (169 kHz to 365 kHz)
+     - 300 kHz (208 kHz to 439 kHz)
    * - 3
-     - 242.9
-     - 500.7
+     - 230 kHz (155 kHz to 347 kHz)
+     - 388 kHz (268 kHz to 574 kHz)
+     - 474 kHz (330 kHz to 692 kHz)
    * - 4
-     - 382.5
-     - 782.0
+     - 367 kHz (247 kHz to 557 kHz)
+     - 616 kHz (427 kHz to 911 kHz)
+     - 757 kHz (530 kHz to 1.1 MHz)
    * - 5
-     - 600.5
-     - 1221.6
+     - 577 kHz (389 kHz to 875 kHz)
+     - 968 kHz (677 kHz to 1.42 MHz)
+     - 1.2 MHz (849 kHz to 1.72 MHz)
    * - 6
-     - 941.8
-     - 1922.7
+     - 929 kHz (627 kHz to 1.41 MHz)
+     - 1.55 MHz (1.09 MHz to 2.26 MHz)
+     - 1.94 MHz (1.39 MHz to 2.75 MHz)
    * - 7
-     - 1476.3
-     - 3049.6
+     - 1.47 MHz (996 kHz to 2.22 MHz)
+     - 2.45 MHz (1.75 MHz to 3.53 MHz)
+     - 3.11 MHz (2.26 MHz to 4.34 MHz)
    * - 8
-     - 2331.5
-     - 4924.5
+     - 2.4 MHz (1.64 MHz to 3.63 MHz)
+     - 3.99 MHz (2.88 MHz to 5.7 MHz)
+     - 5.16 MHz (3.8 MHz to 7.11 MHz)
    * - 9
-     - 3760.6
-     - 8165.9
+     - 3.94 MHz (2.71 MHz to 5.94 MHz)
+     - 6.55 MHz (4.75 MHz to 9.31 MHz)
+     - 8.66 MHz (6.42 MHz to 11.8 MHz)
    * - 10
-     - 6174.1
-     - 13813.8
+     - 6.62 MHz (4.59 MHz to 9.9 MHz)
+     - 11.2 MHz (8.15 MHz to 16.2 MHz)
+     - 14.8 MHz (11 MHz to 20.1 MHz)
+
+.. end of table code_cutoff
 
 .. image:: figures/response.png
 
 .. image:: figures/fine_top.png
 
-The plots and the table are made by ``doc/plots.py`` from the files of the ``ac``
-run at tt.
+The model's full code-to-cutoff table at tt, every coarse by every fine code, is in
+"OTA model" below.
 
-Performance over the corners
-----------------------------
+Performance
+-----------
+
+The table gives each row of the specification and of the project at its worst over
+the corners and mismatch samples that the row takes, from the sign-off run on the
+extracted array. Rows marked unmet stand on the pending list with their reasons and
+best figures (see "Unmet rows" below).
+
+.. generated table results, written by doc/plots.py
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - Limit
-     - tt
-     - ss_cold
-     - ss_hot
+   * - row
+     - limit
+     - worst
+     - where
+     - status
+   * - ``cutoff_low``
+     - <= 100 kHz
+     - 86.39 kHz
      - ff_cold
+     - met
+   * - ``cutoff_high``
+     - >= 10 MHz
+     - 10.99 MHz
+     - ss_hot
+     - met
+   * - ``band_overlap``
+     - >= 5 %
+     - 18.73 %
+     - ff_cold
+     - met
+   * - ``coarse_step``
+     - <= 8 %
+     - 9.05 %
+     - tt sample 24
+     - unmet, pending
+   * - ``gain_top``
+     - -0.5 to 0.5 dB
+     - 0.4647 dB
      - ff_hot
-   * - Bottom cutoff, code 0, fine 0 (kHz)
-     - 100 or less
-     - 61.4
-     - 43.6
-     - 39.0
-     - 98.0
-     - 68.8
-   * - Top cutoff, code 10, fine 15 (MHz)
-     - 10 or more
-     - 13.81
-     - 11.41
-     - 10.11
-     - 18.84
-     - 16.47
-   * - Least band overlap (%)
-     - 5 or more
-     - 29.7
-     - 33.2
-     - 36.0
-     - 18.5
-     - 19.2
-   * - Gain at fc/10, code 10 (dB)
-     - within 0.5
-     - 0.35
-     - 0.35
-     - 0.32
-     - 0.36
-     - 0.40
-   * - Gain at fc/10, code 0 (dB)
-     - within 0.5
-     - 0.30
-     - -0.28
-     - -0.40
-     - 0.39
-     - 0.19
-   * - Largest rise above the fc/10 gain (dB)
-     - 0.5 or less
-     - 0.02
-     - 0.03
-     - 0.03
-     - 0.05
-     - 0.45
-   * - HD3, fine 0, 100 mVpp at fc/4 (dBc)
-     - -40 or less
-     - -44.1
-     - -42.3
-     - -46.3
-     - -41.2
-     - -43.4
-   * - HD3, fine 15 (dBc)
-     - -40 or less
-     - -56.4
-     - -55.1
-     - -57.3
-     - -54.7
-     - -56.7
-   * - Largest coarse-step error, fine 0 (%)
-     - 8 or less (project)
-     - 3.1
-     - 1.8
-     - 2.8
-     - 3.8
-     - 3.3
-   * - Largest coarse-step error, fine 15 (%)
-     - 8 or less (project)
-     - 4.6
-     - 2.5
-     - 5.0
-     - 4.8
-     - 5.2
-   * - Largest rise between fine codes, code 10 (%)
-     - 10 or less (project)
-     - 9.5
-     - 10.6, missed
-     - 11.2, missed
-     - 7.5
-     - 8.9
-   * - Least rise between fine codes, code 10 (%)
-     - 0 or more (project)
-     - 3.9
-     - 4.0
-     - 4.1
-     - 3.1
-     - 3.2
-   * - OTA fine span, gm at fine 15 over fine 0
-     - 2.0 or more
-     - 2.23
-     - 2.37
-     - 2.40
-     - 2.05
-     - 2.13
-   * - Common-mode phase margin, worst node and code (degrees)
-     - 45 or more
-     - 54.1
-     - 56.2
-     - 64.4
-     - 51.7
-     - 52.5
-   * - Start-up to 20 mV of ``vcm`` (us)
-     - 100 or less
-     - 64.2
-     - 75.6
-     - 46.7
-     - 75.1
-     - 38.8
-   * - Recovery from outputs preset at ``vdd``, code 0 (us)
-     - recorded
-     - 135
-     - 161
-     - 164
-     - 112
-     - 67
+     - met
+   * - ``gain_bottom``
+     - -0.5 to 0.5 dB
+     - -0.4549 dB
+     - ss_hot
+     - met
+   * - ``butterworth``
+     - <= 0.5 dB
+     - 1.868 dB
+     - ff_hot
+     - unmet, pending
+   * - ``channel_select``
+     - >= 22 dB
+     - 26.66 dB
+     - tt
+     - met
+   * - ``hd3``
+     - <= -40 dBc
+     - -38.2 dBc
+     - ff_cold fine=0
+     - unmet, pending
+   * - ``hd3_stretch``
+     - <= -46 dBc
+     - -38.2 dBc
+     - ff_cold fine=0
+     - stretch, unmet
+   * - ``noise``
+     - <= 150 uV
+     - 234 uV
+     - tt
+     - unmet, pending
+   * - ``dynamic_range``
+     - >= 50 dB
+     - 43.58 dB
+     - tt
+     - stretch, unmet
+   * - ``power``
+     - <= 1.2 mW
+     - 1.127 mW
+     - tt
+     - met
+   * - ``fine_span``
+     - >= 2
+     - 2.104
+     - ff_cold
+     - met
+   * - ``cmfb_stability``
+     - >= 45 deg
+     - 54.14 deg
+     - ff_hot
+     - met
+   * - ``startup``
+     - <= 100 us
+     - 35.89 us
+     - ff_cold
+     - met
+   * - ``model_agreement``
+     - <= 3 %
+     - 0.9646 %
+     - tt
+     - met
+   * - ``logic_bench``
+     - <= 0
+     - 0
+     - tt
+     - met
+   * - ``logic_setup``
+     - >= 0 ns
+     - 9.647 ns
+     - tt
+     - met
+   * - ``logic_hold``
+     - >= 0 ns
+     - 0.1388 ns
+     - tt
+     - met
+   * - ``logic_route``
+     - <= 0
+     - 0
+     - tt
+     - met
+   * - ``coarse_step_fine_edges``
+     - <= 8 %
+     - 4.831 %
+     - ss_hot
+     - met
+   * - ``coarse_step_fine_top``
+     - <= 8 %
+     - 5.888 %
+     - ss_hot
+     - met
+   * - ``fine_step_top``
+     - <= 10 %
+     - 11.45 %
+     - ff_hot
+     - unmet, pending
+   * - ``fine_monotonic_top``
+     - >= 0 %
+     - 2.698 %
+     - ff_cold
+     - met
+   * - ``trim_common_mode``
+     - <= 20 mV
+     - 38.03 mV
+     - ff_cold sample 27
+     - unmet, pending
+   * - ``trim_margin``
+     - >= 100 mV
+     - 280.8 mV
+     - ff_cold sample 27
+     - met
+   * - ``trim_margin_typical``
+     - >= 100 mV
+     - 535.7 mV
+     - tt sample 27
+     - met
+   * - ``gain_spread_top``
+     - -0.5 to 0.5 dB
+     - 0.4561 dB
+     - tt, 3sigma of 30 samples
+     - met
+   * - ``gain_spread_bottom``
+     - -0.5 to 0.5 dB
+     - 0.8699 dB
+     - tt, 3sigma of 30 samples
+     - unmet, pending
+   * - ``startup_supply_ends``
+     - <= 100 us
+     - 36.95 us
+     - ss_cold vdd=1.32
+     - met
+   * - ``cmfb_middle_codes``
+     - >= 45 deg
+     - 54.08 deg
+     - ff_hot
+     - met
+   * - ``channel_select_with_logic``
+     - >= 22 dB
+     - 26.65 dB
+     - tt
+     - met
+   * - ``logic_pins``
+     - <= 0
+     - 0
+     - tt
+     - met
+   * - ``model_ratio_step``
+     - <= 8 %
+     - 3.297 %
+     - tt
+     - met
 
-Rows marked (project) are the project's own, beside the specification's. The
-largest rise between fine codes misses its 10 % at ss_cold and ss_hot: the first
-DAC step adds 23 % to the tail current with the base at 4.27 units, which the
-bottom cutoff at ff_cold needs (design notes).
-
-At tt the filter draws 1.12 mW at code 10, fine 15 (``power`` bench), and the
-channel-select transient gives 23.4 dB between a tone at fc/4 and an equal blocker
-at 4 fc (``main`` bench). Over 30 mismatch samples at tt the largest coarse-step
-error is 5.7 % (``steps`` bench). At code 0, fine 0 the output common mode stays
-within 5.6 mV of ``vcm`` in 30 mismatch samples at each of ff_cold, ff_hot and
-ss_cold (``trim`` bench).
+.. end of table results
 
 Noise
------
+~~~~~
 
 The integrated differential output noise from 1 kHz to 2 fc at code 10, fine 15,
-tt is 224 uV rms (``.noise``, schematic), which misses the 150 uV limit. The
-dynamic range for 100 mVpp differential is 44.0 dB. The input pairs give about a
-third of the noise power, the enabled mirror weight about a fifth and the PMOS
-mirrors about a quarter. The plates' ``rppd`` resistors do appear in ``.noise``,
-at under 1 % of the total. The design notes give the analysis and the attempts.
+tt is 234 uV rms (``noise`` bench, ``.noise`` on the extracted array), which misses
+the specification's 150 uV. The dynamic range for a 100 mVpp differential output is
+43.6 dB. The input pairs alone give about 115 uV, and the mirror chain more than
+twice their noise power. The plates' ``rppd`` resistors appear in ``.noise`` at
+under 1 % of the total.
 
-Stretch goals
--------------
+.. image:: figures/noise.png
 
-The specification's stretch goals are not met, and gate nothing: HD3 of -46 dBc or
-less is met only at ss_hot at fine 0 (worst -41.2 dBc, ff_cold), and at every
-corner at fine 15 (``hd3`` bench); the dynamic range is 44.0 dB at tt against
-50 dB (``noise`` bench). Both from CI's ``signoff run`` on a clean clone,
-2026-12-25, schematic.
+Linearity
+~~~~~~~~~
 
-Drawn mirror array
-------------------
+HD3 at 100 mVpp differential output at fc/4, code 10, from the ``hd3`` bench of the
+sign-off run (transient on the extracted array, HD3 from the FFT):
+
+.. generated table hd3, written by doc/plots.py
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - fine 0
+     - fine 15
+   * - tt
+     - -41.4 dBc at 100 mVpp
+     - -54.3 dBc at 100 mVpp
+   * - ss_cold
+     - -40.7 dBc at 100 mVpp
+     - -54.7 dBc at 100 mVpp
+   * - ff_hot
+     - -39.9 dBc at 101 mVpp
+     - -53.7 dBc at 100 mVpp
+   * - ss_hot
+     - -44.1 dBc at 100 mVpp
+     - -55.6 dBc at 100 mVpp
+   * - ff_cold
+     - -38.2 dBc at 101 mVpp
+     - -52.3 dBc at 100 mVpp
+
+.. end of table hd3
+
+HD3 is worst at fine 0, where the pair's tail current is lowest against its gm, and
+at ff_cold, where the PMOS beta is highest. The plot adds the model's HD3 against
+output swing at tt from the sweep (fine 0 and 15), which is too long a record for CI.
+
+.. image:: figures/hd3.png
+
+Power, start-up and recovery
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At 1.2 V, tt, code 10, fine 15 the filter draws 1.127 mW (``power`` bench,
+transient). After a supply ramp every output common mode stays within 20 mV of
+``vcm`` from at most 37.0 us on (``startup`` bench at every corner and at both
+supply ends, code 0, fine 0 and code 10, fine 15). From outputs preset at a rail,
+the ``presets`` bench (``make presets``, extracted array) gave these recovery times
+to within 20 mV of ``vcm``:
+
+=========  ==================  ==================  ===================
+Corner     Code 0, from vss    Code 0, from vdd    Code 10, either rail
+=========  ==================  ==================  ===================
+tt         18.8 us             109.5 us            0.62 us
+ss_cold    19.0 us             168.5 us            0.75 us
+ss_hot     17.7 us             149.9 us            0.78 us
+ff_cold    29.1 us             77.7 us             0.47 us
+ff_hot     14.7 us             42.1 us             0.52 us
+=========  ==================  ==================  ===================
+
+Recovery from ``vdd`` at code 0 is slow because only the code-0 currents discharge
+the 10 pF of plates, and the start-up chargers only pull up. No row claims it, so
+allow 170 us after such an event before you use the lowest band.
+
+Channel select
+~~~~~~~~~~~~~~
+
+A tone at fc/4 and an equal blocker at 4 fc at the top code come out 26.7 dB apart
+in a transient of the whole circuit at tt (``main`` bench, extracted array). In the
+``cosim`` bench the tuning register, co-simulated in Icarus through ``d_cosim``,
+leaves reset at coarse 5 and loads coarse 10, fine 8 while both tones run. The pins
+move from ``001000`` to ``000001`` within 4.6 ns of the load edge, the common mode
+stays within 12.6 mV of ``vcm``, the output envelope settles within 0.14 us, and the
+rejection over the last 8 periods is 26.6 dB (sign-off run, tt).
+
+Tuning logic
+------------
+
+``tune_ctrl`` is 16 flip-flops: a two-stage reset synchroniser, the coarse
+read-back, the fine code and the six enables, which are decoded ahead of their
+register so that the pins never glitch. A reset asserts at once and is released on
+the second rising clock edge after ``rst_n`` rises, so a ``load`` held high through
+the release is taken on the third edge.
+
+The logic bench (``rtl/logic_bench.py``) runs a self-checking Icarus testbench
+whose reference decoder finds, for each code, the enables whose weights add up to
+x^(10 - c). It loads every coarse code from 0 to 15 with every fine code at least
+once, checks the clamp, the hold with ``load`` low, the reset values and the
+asynchronous assertion and synchronous release of reset, and runs 300
+pseudo-random cycles against a model register, 505 checks in all. An Icarus reset
+test counts every unknown output bit in reset and after its release (140 bits), and
+the same bench runs again in Verilator, after a lint with every warning counted.
+All of these pass with zero failures in the sign-off run.
+
+The register is taken through the kit's stock OpenROAD flow by ``flow/run_flow.py``
+(``make flow``), with a 20 ns clock, input and output delays of a quarter of the
+period, and a 5 % derate on both corners:
+
+.. list-table:: Tuning register after the flow (sign-off run)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - worst setup slack, slow corner (1.08 V, 125 C)
+     - 9.65 ns
+   * - worst hold slack, fast corner (1.32 V, -40 C)
+     - 0.139 ns
+   * - routing and DRC violations
+     - 0
+   * - standard cells (16 flip-flops), without fill
+     - 88
+   * - cell area, core area
+     - 1424 um2, 4411 um2
+   * - die
+     - 104 um by 104 um
+
+.. image:: figures/tune_ctrl_layout.png
+
+The picture is the routed layout of the sign-off run's ``flow`` bench, drawn by
+``layout/plot_layout.py`` (``make logic-plot``).
+
+OTA model
+---------
+
+``model/ota.va`` is a Verilog-A model of one OTA, compiled by OpenVAF. A
+differential input v gives the pair current gm (v - a3 v^3). It passes the feed pole
+``fx`` and the mirror pole ``fp`` at the array's diode node, and half of it then
+reaches the outputs directly while the other half passes the PMOS mirror's pole
+``fq`` as well. Each output side adds its conductance ``go`` and capacitance
+``co``, each input side its capacitance ``ci``. A common-mode hold stands in for
+the common-mode loop. The model filter puts four such OTAs on the same plates,
+series resistors and loads as the transistor filter, with the measured sense load
+of each common-mode loop on its node.
+
+The ``model`` bench of the sign-off run takes every parameter from block benches at
+the corner of the comparison, on the extracted array: it drives one ``ota`` and one
+``ota_input`` with their own DAC, bias and common-mode loop at every coarse code and
+fits gm and the poles to the short-circuit transconductance from a thirtieth to four
+times each code's cutoff, and ``go``, ``co`` and ``ci`` to the admittances from a
+quarter to twice it. At tt, fine 8:
+
+.. generated table model_parameters, written by doc/plots.py
+
+.. list-table::
+   :header-rows: 1
+
+   * - coarse
+     - gm (uS)
+     - fp (MHz)
+     - go (uS)
+     - co (fF)
+   * - 0
+     - 2.645
+     - 17.23
+     - 0.3099
+     - 176.5
+   * - 5
+     - 26.02
+     - 37.88
+     - 2.839
+     - 177
+   * - 10
+     - 251.1
+     - 25.14
+     - 16.6
+     - 188.5
+
+Input capacitance of each side: 135 fF. Sense load of each common-mode loop on each side of its node: 16.5 fF. The input OTA's gm is 1.068 times the others' at code 10.
+
+.. end of table model_parameters
+
+It then runs the transistor filter and the model filter at the eleven coarse codes,
+fine 8, and compares their cutoffs. The specification allows 3 %:
+
+.. generated table model, written by doc/plots.py
+
+.. list-table::
+   :header-rows: 1
+
+   * - coarse
+     - transistors
+     - model
+     - difference
+   * - 0
+     - 98 kHz
+     - 98.4 kHz
+     - +0.37 %
+   * - 1
+     - 155 kHz
+     - 156 kHz
+     - +0.37 %
+   * - 2
+     - 246 kHz
+     - 247 kHz
+     - +0.32 %
+   * - 3
+     - 388 kHz
+     - 389 kHz
+     - +0.31 %
+   * - 4
+     - 616 kHz
+     - 618 kHz
+     - +0.32 %
+   * - 5
+     - 968 kHz
+     - 971 kHz
+     - +0.33 %
+   * - 6
+     - 1.55 MHz
+     - 1.55 MHz
+     - +0.28 %
+   * - 7
+     - 2.45 MHz
+     - 2.45 MHz
+     - +0.27 %
+   * - 8
+     - 3.99 MHz
+     - 4 MHz
+     - +0.26 %
+   * - 9
+     - 6.55 MHz
+     - 6.57 MHz
+     - +0.34 %
+   * - 10
+     - 11.2 MHz
+     - 11.3 MHz
+     - +0.96 %
+
+.. end of table model
+
+The model's fitted mirror ratios keep each coarse step within 3.3 % of 1.618 at tt
+(the project's row ``model_ratio_step``). ``make sweep`` runs the model over every
+coarse by every fine code at every corner, with gm, the poles and the admittances
+measured at fine 0, 8 and 15 of every code and interpolated in between, and the
+third-order coefficient from a 100 mV transient at code 10, fine 0 and 15. Its
+largest difference from the ``ac`` bench of the sign-off run at fine 0 and 15, over
+the eleven coarse codes at each corner, is:
+
+.. generated table sweep_check, written by doc/plots.py
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - fine 0
+     - fine 15
+   * - tt
+     - +0.87 % at code 10
+     - +1.27 % at code 10
+   * - ss_cold
+     - +0.37 % at code 5
+     - +0.28 % at code 10
+   * - ff_hot
+     - +1.77 % at code 10
+     - +1.67 % at code 10
+   * - ss_hot
+     - +0.35 % at code 8
+     - +0.88 % at code 10
+   * - ff_cold
+     - +1.57 % at code 10
+     - +1.47 % at code 10
+
+.. end of table sweep_check
+
+The sweep's table at tt, in kHz:
+
+.. generated table sweep_tt, written by doc/plots.py
+
+.. list-table::
+   :header-rows: 1
+
+   * - coarse
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+     - 8
+     - 9
+     - 10
+     - 11
+     - 12
+     - 13
+     - 14
+     - 15
+   * - 0
+     - 57.97
+     - 64.72
+     - 70.83
+     - 76.23
+     - 81.42
+     - 85.93
+     - 90.27
+     - 94.18
+     - 98.39
+     - 101.8
+     - 105.1
+     - 108.1
+     - 111.4
+     - 114
+     - 116.8
+     - 119.6
+   * - 1
+     - 91.88
+     - 102.6
+     - 112.2
+     - 120.7
+     - 128.9
+     - 136.1
+     - 142.9
+     - 149
+     - 155.7
+     - 160.9
+     - 166.2
+     - 171
+     - 176.1
+     - 180.4
+     - 184.8
+     - 189.4
+   * - 2
+     - 146.3
+     - 163.1
+     - 178.4
+     - 191.8
+     - 204.7
+     - 215.8
+     - 226.6
+     - 236.2
+     - 246.8
+     - 255.5
+     - 264.2
+     - 271.8
+     - 280.3
+     - 287.2
+     - 294.4
+     - 300.6
+   * - 3
+     - 230.7
+     - 257.4
+     - 281.3
+     - 302.1
+     - 322.6
+     - 340.2
+     - 357.1
+     - 372.1
+     - 389.1
+     - 402.8
+     - 416.6
+     - 429.1
+     - 442.7
+     - 453.8
+     - 465.4
+     - 475.4
+   * - 4
+     - 368.7
+     - 410.5
+     - 448.1
+     - 481.1
+     - 513.2
+     - 540.6
+     - 567.1
+     - 590.6
+     - 618.1
+     - 640.2
+     - 662.9
+     - 682.3
+     - 705
+     - 723.1
+     - 741.9
+     - 758.6
+   * - 5
+     - 579.4
+     - 644.7
+     - 703.3
+     - 754.1
+     - 805
+     - 847.9
+     - 889.7
+     - 926.4
+     - 971.4
+     - 1007
+     - 1043
+     - 1075
+     - 1113
+     - 1142
+     - 1174
+     - 1201
+   * - 6
+     - 933.1
+     - 1035
+     - 1127
+     - 1207
+     - 1287
+     - 1354
+     - 1421
+     - 1479
+     - 1555
+     - 1612
+     - 1673
+     - 1726
+     - 1791
+     - 1841
+     - 1896
+     - 1943
+   * - 7
+     - 1474
+     - 1630
+     - 1773
+     - 1895
+     - 2024
+     - 2128
+     - 2232
+     - 2324
+     - 2455
+     - 2547
+     - 2646
+     - 2732
+     - 2848
+     - 2934
+     - 3031
+     - 3115
+   * - 8
+     - 2416
+     - 2660
+     - 2884
+     - 3074
+     - 3285
+     - 3448
+     - 3617
+     - 3765
+     - 4001
+     - 4156
+     - 4329
+     - 4477
+     - 4693
+     - 4845
+     - 5027
+     - 5181
+   * - 9
+     - 3960
+     - 4343
+     - 4697
+     - 4999
+     - 5345
+     - 5610
+     - 5890
+     - 6135
+     - 6572
+     - 6834
+     - 7136
+     - 7399
+     - 7806
+     - 8082
+     - 8421
+     - 8705
+   * - 10
+     - 6675
+     - 7376
+     - 8014
+     - 8565
+     - 9169
+     - 9647
+     - 1.015e+04
+     - 1.059e+04
+     - 1.134e+04
+     - 1.18e+04
+     - 1.232e+04
+     - 1.277e+04
+     - 1.346e+04
+     - 1.393e+04
+     - 1.45e+04
+     - 1.499e+04
+
+.. end of table sweep_tt
+
+The model also gives the records that are too long for CI: HD3 against output swing
+(in the HD3 plot above) and a long output spectrum, 128 periods of a 100 mVpp tone at
+fc/4, code 10, fine 15, tt. The model's HD3 at 100 mVpp is -43.3 dBc at fine 0 and
+-55.7 dBc at fine 15 (sweep, tt), against -41.4 dBc and -54.3 dBc for the transistors
+at tt (``hd3`` bench of the sign-off run). The model's third-order
+coefficient is taken with the OTA's outputs held at their operating point, so any
+distortion from the swinging outputs is not in it, and its HD3 reads about 1.5 dB
+better than the transistors'.
+
+.. image:: figures/spectrum_model.png
+
+Layout
+------
 
 .. image:: figures/mirror_array_layout.png
 
@@ -319,24 +973,47 @@ substrate tie row under every row. The gate and source switches, the pull-downs,
 the cascodes and the enable inverters sit in rows below the array. The layout has
 zero DRC errors and matches the schematic in LVS, and its extraction (capacitance
 only, parallel fingers merged into 97 devices) is what every filter bench
-simulates (``signoff run`` of the mirror array, 2026-12-25). The project's own check gives 7.68 um for the farthest N+ from a
-substrate tie (LU.b allows 20 um) and finds no wide line closer to a neighbour
-than the kit allows (``make kit-rules``).
+simulates (``signoff run signoff/mirror_array.toml``). The project's own check
+gives 7.68 um for the farthest N+ from a substrate tie (LU.b allows 20 um) and finds
+no wide line closer to a neighbour than the kit allows (``make kit-rules``).
 
-The array alone keeps its ten coarse steps within 5.9 % of 1.618 in the worst of
-30 mismatch samples at tt, and its code-10 pole is 31 MHz at tt (``array`` bench,
-extracted, CI's ``signoff run`` on a clean clone, 2026-12-25). Each diode node carries about
-470 fF of wiring, which lowers that pole from 54 MHz on the schematic, and the top
-band peaks by up to 1.9 dB at ff_hot. The rows that the drawn array misses are
-stated in the README and in the pending list.
+The array alone keeps its ten coarse steps within 5.9 % of 1.618 in the worst of 30
+mismatch samples at tt, and its code-10 pole is 31 MHz at tt (``array`` bench,
+extracted). Each diode node carries about 470 fF of wiring, which lowers that pole
+from 54 MHz on the schematic, and the rows that this costs are listed under
+"Unmet rows" below. The picture is drawn from the GDS by ``layout/plot_layout.py``
+(``make layout-plot``).
 
-The picture is drawn from the GDS by ``layout/plot_layout.py`` (``make
-layout-plot``).
-
-Open items
+Unmet rows
 ----------
 
-The rows still open, and the parts not built yet, are listed with their reasons in
-the sign-off's pending list (``signoff/pending``), which CI prints. The model, the
-tuning logic and their planted faults are among them, and so are the rows that the
-drawn mirror array misses.
+These rows miss their limits, each after three or more recorded attempts with its
+analysis in the design notes, and stand on the pending list with their best figures.
+The worst figures are in the results table above, from the sign-off run on the
+extracted array.
+
+* ``noise``: 234 uV against 150 uV at tt. Meeting it needs about 2.2 times the
+  capacitance and gm, which would take about 2.2 mW against the 1.2 mW limit.
+* ``butterworth``, ``hd3`` and ``coarse_step``: the drawn array's 470 fF of wiring on
+  each diode node lowers the code-10 mirror pole, and the top band peaks by up to
+  1.9 dB at ff_hot, HD3 reaches -38.2 dBc at ff_cold, fine 0, and the step from code 9
+  to 10 grows to 9.05 % in the worst mismatch sample.
+* ``gain_spread_bottom``: 0.87 dB at three sigma at code 0, where the outputs run in
+  weak inversion.
+* ``trim_common_mode`` (project): 38.0 mV at ff_cold in the worst sample against
+  20 mV, a cost of the feed stack that the bottom cutoff needs.
+* ``fine_step_top`` (project): the first DAC step adds 11.45 % to the top cutoff at
+  ff_hot against 10 %.
+
+The stretch goals are not met and gate nothing: HD3 of -46 dBc is missed at fine 0
+(worst -38.2 dBc, ff_cold), and the dynamic range is 43.6 dB at tt against 50 dB.
+
+Runs
+----
+
+The tables marked as written by ``doc/plots.py`` and the plots come from the
+sign-off run (its ``build/signoff/neefil``) and the sweep (``build/sweep``) of
+2026-12-25. Run ``python3 doc/plots.py`` after both to write them again. The preset
+recovery is from ``make presets`` on the extracted array, recorded in the design
+notes, and the flow's cell count and area are from the reports of the sign-off
+run's ``flow`` bench.

@@ -208,6 +208,18 @@ def code_cutoff_table(run, sweep, tables):
     lines = table(["coarse", "transistors", "model", "difference"], rows)
     write(tables / "model.rst", lines)
 
+    # The sweep against the transistors at fine 0 and 15, every corner
+    rows = []
+    for corner in CORNERS:
+        cells = [corner]
+        for fine in (0, 15):
+            errors = [(spread[corner][coarse, fine] / ac[corner][f"fc_c{coarse}_f{fine}_hz"] - 1) * 100
+                      for coarse in post.COARSE_CODES]
+            worst = int(np.argmax(np.abs(errors)))
+            cells.append(f"{errors[worst]:+.2f} % at code {worst}")
+        rows.append(cells)
+    write(tables / "sweep_check.rst", table(["corner", "fine 0", "fine 15"], rows))
+
     # The model's full sweep at tt
     rows = []
     for coarse in post.COARSE_CODES:

@@ -34,13 +34,15 @@ simulates its extracted netlist.
 ## Results
 
 The table gives each row's worst figure over the corners and samples that the row
-takes. The extracted column is CI's `signoff run` on a clean clone, 2026-12-25,
-with the circuits and benches as they are in this commit, the mirror array
-extracted from its layout (capacitance only) and every other cell as its
-schematic. The schematic column is `signoff sim --schematic --samples 0` of the
-same netlists on the same day, so the rows under mismatch were not run there. The margin is the extracted figure's distance from
-the limit, negative where it is missed.
+takes. The extracted column is CI's `signoff run signoff/neefil.toml` on a clean clone,
+2026-12-25, with the mirror array extracted from its layout (capacitance only)
+and every other cell as its schematic. The schematic column is `signoff sim
+--schematic --samples 0` of the same benches on the same day, so the rows under
+mismatch were not run there. The margin is the extracted figure's distance from
+the limit, negative where it is missed. `doc/plots.py` writes the table from both
+runs.
 
+<!-- results table, written by doc/plots.py -->
 | Row | Worst, schematic | Worst, extracted array | Limit | Margin, in the limit's unit |
 | --- | --- | --- | --- | --- |
 | `cutoff_low` | 85.43 (ff_cold) | 86.39 (ff_cold) | <= 100 kHz | +13.6 |
@@ -52,16 +54,18 @@ the limit, negative where it is missed.
 | `butterworth` | 0.1248 (ff_hot) | 1.868 (ff_hot) | <= 0.5 dB | -1.37 |
 | `channel_select` | 18.17 (tt) | 26.66 (tt) | >= 22 dB | +4.66 |
 | `hd3` | -42.2 (ff_cold fine=0) | -38.2 (ff_cold fine=0) | <= -40 dBc | -1.8 |
+| `hd3_stretch` | -42.2 (ff_cold fine=0) | -38.2 (ff_cold fine=0) | <= -46 dBc | -7.8 |
 | `noise` | 217.3 (tt) | 234 (tt) | <= 150 uV | -84 |
+| `dynamic_range` | 44.23 (tt) | 43.58 (tt) | >= 50 dB | -6.42 |
 | `power` | 1.127 (tt) | 1.127 (tt) | <= 1.2 mW | +0.0728 |
-| `fine_span` | 2.104 (ff_cold) | 2.104 (ff_cold) | >= 2  | +0.104 |
+| `fine_span` | 2.104 (ff_cold) | 2.104 (ff_cold) | >= 2 | +0.104 |
 | `cmfb_stability` | 58.78 (ss_cold) | 54.14 (ff_hot) | >= 45 deg | +9.14 |
 | `startup` | 35.32 (ff_cold) | 35.89 (ff_cold) | <= 100 us | +64.1 |
-| `model_agreement` | not built yet | not built yet | <= 3 % |  |
-| `logic_bench` | not built yet | not built yet | <= 0  |  |
-| `logic_setup` | not built yet | not built yet | >= 0 ns |  |
-| `logic_hold` | not built yet | not built yet | >= 0 ns |  |
-| `logic_route` | not built yet | not built yet | <= 0  |  |
+| `model_agreement` | 0.1121 (tt) | 0.9646 (tt) | <= 3 % | +2.04 |
+| `logic_bench` | logic, no schematic | 0 (tt) | <= 0 | +0 |
+| `logic_setup` | logic, no schematic | 9.647 (tt) | >= 0 ns | +9.65 |
+| `logic_hold` | logic, no schematic | 0.1388 (tt) | >= 0 ns | +0.139 |
+| `logic_route` | logic, no schematic | 0 (tt) | <= 0 | +0 |
 | `coarse_step_fine_edges` | 3.607 (ff_cold) | 4.831 (ss_hot) | <= 8 % | +3.17 |
 | `coarse_step_fine_top` | 4.489 (ff_hot) | 5.888 (ss_hot) | <= 8 % | +2.11 |
 | `fine_step_top` | 10.47 (ss_hot) | 11.45 (ff_hot) | <= 10 % | -1.45 |
@@ -73,29 +77,39 @@ the limit, negative where it is missed.
 | `gain_spread_bottom` | not run (mismatch) | 0.8699 (tt, 3sigma of 30 samples) | -0.5 to 0.5 dB | -0.37 |
 | `startup_supply_ends` | 36.59 (ss_cold vdd=1.32) | 36.95 (ss_cold vdd=1.32) | <= 100 us | +63 |
 | `cmfb_middle_codes` | 56.11 (ff_hot) | 54.08 (ff_hot) | >= 45 deg | +9.08 |
+| `channel_select_with_logic` | 18.16 (tt) | 26.65 (tt) | >= 22 dB | +4.65 |
+| `logic_pins` | 0 (tt) | 0 (tt) | <= 0 | +0 |
+| `model_ratio_step` | 3.275 (tt) | 3.297 (tt) | <= 8 % | +4.7 |
+<!-- end of results table -->
 
 Rows with a negative margin stand on the pending list (`signoff/pending`) with
-their reasons, and a CI run ends in `SIGNOFF OPEN`. The plate resistors are sized
-for the drawn array's mirror pole, so the schematic, whose pole sits higher, is
-over-compensated, and its top cutoff (9.77 MHz at ss_hot) and channel select
-(18.2 dB at tt) miss. Sign-off judges the extracted array. The drawn array puts about
-470 fF of wiring on each diode node, which lowers the code-10 mirror pole from
-54 MHz to 31 MHz at tt, and the peaking at ff_hot, HD3 at ff_cold, fine 0 and the
-9 to 10 coarse step follow from it. The design notes give the analysis and the
-attempts. The mirror array's own configuration (`signoff/mirror_array.toml`) ends
-in `SIGNOFF PASS`: zero DRC errors, an LVS match, the array's coarse steps within
-5.9 % under 30 mismatch samples, and its planted layout fault caught. The model
-and the tuning logic are not built yet.
+their reasons, best figures and recorded attempts, and a CI run ends in `SIGNOFF
+OPEN`. The plate resistors are sized for the drawn array's mirror pole, so the
+schematic, whose pole sits higher, is over-compensated, and its top cutoff and
+channel select miss there. Sign-off judges the extracted array. The drawn array puts
+about 470 fF of wiring on each diode node, which lowers the code-10 mirror pole from
+54 MHz to 31 MHz at tt, and the peaking at ff_hot, HD3 at ff_cold, fine 0 and the 9
+to 10 coarse step follow from it. The design notes give the analysis and the
+attempts. The mirror array's own configuration (`signoff/mirror_array.toml`) ends in
+`SIGNOFF PASS`: zero DRC errors, an LVS match, the array's coarse steps within 5.9 %
+under 30 mismatch samples, and its planted layout fault caught.
+
+The Verilog-A model agrees with the transistors within 0.96 % at every coarse code
+at fine 8, tt (`model` bench). The tuning register passes its logic bench and reset
+test, and leaves the flow routed with no violation and 9.65 ns of setup slack at the
+slow corner and 0.139 ns of hold slack at the fast corner, with a 5 % derate. In the
+`cosim` transient the register, co-simulated in Icarus, loads the top code while the
+filter runs, and the channel select stays at 26.6 dB.
 
 The stretch goals are not met, and gate nothing: HD3 reaches -38.2 dBc at ff_cold,
-fine 0 against -46 dBc, and the dynamic range is 43.6 dB at tt against 50 dB
-(extracted array, the same CI run).
+fine 0 against -46 dBc, and the dynamic range is 43.6 dB at tt against 50 dB.
 
-To set up and run the filter's `ac` bench and the tests:
+To set up and run the filter's main bench (the channel-select transient at tt), and
+to run the tests:
 
 ```
-python3 -m pip install numpy scipy pytest matplotlib && make netlist layout
-make test sim BENCH=ac CORNER=tt
+python3 -m pip install numpy scipy pytest matplotlib && make netlist layout model cosim sim BENCH=main CORNER=tt
+make test
 ```
 
 The datasheet is in `doc/datasheet.rst`, the design notes in
@@ -107,13 +121,16 @@ The datasheet is in `doc/datasheet.rst`, the design notes in
 | --- | --- |
 | `cells/` | leaf cells as xschem schematics and symbols: `ota_core`, `mirror_array`, `cmfb`, `cmfb_v1`, `fine_dac`, `bias` |
 | `cells/mirror_array.py`, `cells/bias_cells.py`, `cells/cmfb_variants.py` | scripts that type out the regular schematics (`mirror_array`, `fine_dac`, `bias`) and derive `cmfb_v1` from `cmfb`; their outputs are committed beside them, and `mirror_array.py` also writes the layout's sizes (`layout/mirror_array_params.tcl`) |
-| `layout/` | the Magic script that draws the mirror array, the merge of its extracted fingers, the kit-rule script (LU.b and wide-line spacing) and the layout picture's script |
+| `layout/` | the Magic script that draws the mirror array, the merge of its extracted fingers, the kit-rule script (LU.b and wide-line spacing) and the layout pictures' script |
 | `netlist/` | hand-written SPICE above the cells: the OTA and the filter with its integrating plates |
-| `benches/` | plain ngspice decks, one per bench |
-| `neefil/` | Python measurements (cutoff, gain, peaking, steps, overlap, HD3, noise, settling) and the post scripts of the benches |
-| `tests/` | tests of the measurements, the finger merge and the kit-rule script, with known-answer inputs in `tests/cases/` (typed out by `tests/cases/make_cases.py`, and shapes typed for the kit rules), and the planted faults in `tests/faults/` |
+| `benches/` | plain ngspice decks, one per bench, with the shared fixture, and the configurations of the runs outside CI (`crossings`, `sweep`) |
+| `model/` | the Verilog-A OTA model (`ota.va`) and the decks of its block benches and of the transistor and model filters |
+| `rtl/` | the tuning register (`tune_ctrl.sv`), its self-checking bench, reset test and driver (`logic_bench.py`), and its wrapper for the co-simulation |
+| `flow/` | the tuning register's ORFS configuration and SDC, and the flow script (`run_flow.py`) |
+| `neefil/` | Python measurements (cutoff, gain, peaking, steps, overlap, HD3, noise, settling), the post scripts of the benches and the model bench (`model_bench.py`) |
+| `tests/` | tests of the measurements, the model fits, the finger merge, the kit-rule script, the logic bench driver and the flow's report readers, with known-answer inputs in `tests/cases/` (most typed out by `tests/cases/make_cases.py`), and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations of the filter and of the drawn mirror array, their copies of the locked limits, and the pending list |
-| `doc/` | datasheet, design notes, design review and the datasheet's plots (`doc/plots.py` draws them) |
+| `doc/` | datasheet, design notes, design review, and `doc/plots.py`, which draws the datasheet's plots and writes its tables and the README's results table |
 
 The filter's top level is the subcircuit `neefil` in `netlist/neefil.spice`:
 
@@ -129,13 +146,15 @@ The filter's top level is the subcircuit `neefil` in `netlist/neefil.spice`:
 
 ## Tools
 
-The project needs ngspice, xschem and Magic with the IHP SG13G2 kit under
-`$PDK_ROOT`, Netgen and KLayout, a Python with the `klayout` module as
-`$PYTHON_EXE` (default `/opt/eda/bin/python3`), GNU make, Python 3 with numpy,
-scipy and pytest (matplotlib for the datasheet plots), and `signoff`, the sign-off
-command installed on the machine. `signoff` is the
-project's sign-off: it runs every bench at every corner and holds each figure to
-the specification. Only a run whose last line is `SIGNOFF PASS` is signed off.
+The project needs ngspice (with its XSPICE `d_cosim` and `ivlng`), xschem and Magic
+with the IHP SG13G2 kit under `$PDK_ROOT`, Netgen and KLayout, a Python with the
+`klayout` module as `$PYTHON_EXE` (default `/opt/eda/bin/python3`), OpenVAF for the
+model, Icarus Verilog and Verilator for the logic, Yosys and OpenROAD with
+OpenROAD-flow-scripts in `$FLOW_HOME` (default `/opt/orfs/flow`) for the flow, GNU
+make, Python 3 with numpy, scipy and pytest (matplotlib for the datasheet plots), and
+`signoff`, the sign-off command installed on the machine. `signoff` is the project's
+sign-off: it runs every bench at every corner and holds each figure to the
+specification. Only a run whose last line is `SIGNOFF PASS` is signed off.
 
 ## Commands
 
@@ -145,33 +164,44 @@ the specification. Only a run whose last line is `SIGNOFF PASS` is signed off.
 | `make layout` | draws the mirror array in Magic into `build/layout` and merges its extracted fingers |
 | `make kit-rules` | measures LU.b and the wide-line spacing on the drawn array |
 | `make layout-plot` | draws the layout picture `doc/figures/mirror_array_layout.png` |
+| `make model` | compiles the Verilog-A OTA model with OpenVAF into `build/model` |
+| `make cosim` | compiles the tuning register for the co-simulation into `build/cosim` |
+| `make logic` | runs the tuning register's logic bench, reset test and Verilator runs |
+| `make flow` | takes the tuning register through the OpenROAD flow into `build/flow` |
+| `make logic-plot` | draws the routed register `doc/figures/tune_ctrl_layout.png` after `make flow` |
+| `make sweep` | runs the model over 11 coarse by 16 fine codes at every corner, with its HD3 and spectrum records (outside CI) |
 | `make crossings` | runs each block's shortest bench at the crossing corners (outside CI) |
 | `make noise-budget` | prints the output noise of each device group at the top code, tt |
-| `make test` | runs the tests of the measurements (`python3 -m pytest -v tests`) |
-| `make sim BENCH=ac CORNER=tt` | runs one bench at one corner while designing |
 | `make presets` | records the recovery from outputs preset at `vss` and at `vdd`, at every corner |
+| `make test` | runs the tests (`python3 -m pytest -v tests`) |
+| `make sim BENCH=ac CORNER=tt` | runs one bench at one corner while designing |
 | `make signoff` | runs the whole sign-off of the filter |
+| `python3 doc/plots.py` | draws the datasheet's plots and writes its tables from a sign-off run and the sweep |
 | `.ci/run` | what CI runs: installs the packages, builds from source, runs the tests, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 
 The test command is `make test`.
 
 ## Status
 
-Every analog block is transistors. The mirror array is drawn and extracted, and the
-other cells are simulated from their schematics with estimated wire loads, beside
-estimated wires between each OTA's core and its array. The rows that the drawn
-array misses, the integrated noise, the code-0 gain spread, the trim at ff_cold
-under mismatch and the project's fine-step row stand on the pending list with
-their reasons and best figures. The model, the tuning logic and their planted
-faults are not built yet. Two planted faults are in place: a fine DAC bit of the
-wrong weight (caught by the monotonic fine steps) and substrate tie rows cut short
-in the layout script (caught by the kit-rule script).
+Every part of the specification is built. Every analog block is transistors. The
+mirror array is drawn and extracted, and the other cells are simulated from their
+schematics with estimated wire loads, beside estimated wires between each OTA's core
+and its array. The model, the tuning logic with its flow and co-simulation, and the
+datasheet are in place. Four planted faults are caught in CI: a fine DAC bit of the
+wrong weight (by the monotonic fine steps), the x^5 mirror weight drawn with 34
+fingers in place of 55 (by the model's fitted ratios), substrate tie rows cut short
+in the layout script (by the kit-rule script) and the tuning register without its
+clamp (by the logic bench). The rows that the drawn array misses, the integrated
+noise, the code-0 gain spread, the trim at ff_cold under mismatch and the project's
+fine-step row stand on the pending list with their reasons, best figures and
+recorded attempts.
 
-In a fresh clone with an empty `HOME`, the whole of `.ci/run` took 17 min 14 s on
-8 cores. The filter's rows took 806 s and its planted fault 172 s, and the mirror
-array's configuration under a minute. It ended in `SIGNOFF PASS` for the
-mirror array and `SIGNOFF OPEN` for the filter, with 18 of 30 items passed and
-every failure on the pending list.
+In a fresh clone with an empty `HOME` and `CI=true`, the whole of `.ci/run` took
+23 min 51 s on 8 cores, with `make sweep` holding one of them for its first 8
+minutes. The filter's rows took 877 s and its three planted faults 488 s, and the
+mirror array's configuration under a minute. It ended in `SIGNOFF PASS` for the
+mirror array and `SIGNOFF OPEN` for the filter, with 26 of 33 items passed, every
+failure on the pending list, and every planted fault caught.
 
 A `steps` mismatch sample takes about 40 s of CPU, twice the plan's ceiling of
 20 s, because most operating points need gmin stepping (see the design notes).
