@@ -17,7 +17,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from neefil import measure, post  # noqa: E402
 
-CORNERS = ("tt", "ss_cold", "ff_hot", "ss_hot", "ff_cold")
+CORNERS = tuple(corner["name"] for corner in
+                tomllib.load(open("signoff/neefil.limits.toml", "rb"))["corner"])
 FIGURE = re.compile(r"^([A-Za-z0-9_]+) = (\S+)$")
 
 

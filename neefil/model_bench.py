@@ -15,7 +15,7 @@ from scipy.optimize import least_squares
 
 from neefil import measure
 from neefil.measure import MeasureError
-from neefil.post import read_settings, read_wrdata
+from neefil.post import COARSE_CODES, FINE_CODES, FINE_EDGES, STEP_RATIO, read_settings, read_wrdata
 
 ROOT = Path.cwd()
 MODEL_OSDI = Path("build/model/ota.osdi")
@@ -25,12 +25,8 @@ FILTER_DECK = Path("model/filter.sp")
 MODEL_DECK = Path("model/filter_model.sp")
 TRANSIENT_DECK = Path("model/hd3_model.sp")
 
-COARSE_CODES = range(11)
-FINE_CODES = range(16)
 FINE_NOMINAL = 8
-FINE_EDGES = (0, 15)
-COARSE_TOP = 10
-STEP_RATIO = 1.618
+COARSE_TOP = COARSE_CODES[-1]
 
 # The block benches sense each output through this resistor into a common-mode loop
 SENSE_OHM = 1e6
@@ -275,6 +271,20 @@ def nominal_cutoff(coarse):
 SIDES = (("a", "ota"), ("b", "ota_input"))
 
 
+def fit_point(folder, label, side, coarse):
+    """Transconductance and (go, co, ci) of one OTA at one code pair, from its two sweeps."""
+    path = folder / f"gm_{label}.dat"
+    frequency, columns = _complex_table(path, "frequency", ("gma", "gmb", "yina", "yinb"))
+    with _about(path):
+        transconductance = fit_transconductance(frequency, columns[f"gm{side}"])
+        _, ci = fit_admittance(frequency, columns[f"yin{side}"], nominal_cutoff(coarse))
+    path = folder / f"yout_{label}.dat"
+    frequency, columns = _complex_table(path, "frequency", ("youta", "youtb"))
+    with _about(path):
+        go, co = fit_admittance(frequency, columns[f"yout{side}"] - 1.0 / SENSE_OHM, nominal_cutoff(coarse))
+    return transconductance, (go, co, ci)
+
+
 def fit_block(folder):
     """Both OTAs' parameters at fine 8, from the block bench's files."""
     settings = read_settings(folder / "block.txt", ("vcm", "cm_error_a", "cm_error_b"))
@@ -290,17 +300,7 @@ def fit_block(folder):
     for side, name in SIDES:
         gm, go, co, ci = {}, {}, {}, {}
         for coarse in COARSE_CODES:
-            path = folder / f"gm_c{coarse}.dat"
-            frequency, columns = _complex_table(path, "frequency", ("gma", "gmb", "yina", "yinb"))
-            with _about(path):
-                _, ci[coarse] = fit_admittance(frequency, columns[f"yin{side}"], nominal_cutoff(coarse))
-                gm[coarse] = fit_transconductance(frequency, columns[f"gm{side}"])
-
-            path = folder / f"yout_c{coarse}.dat"
-            frequency, columns = _complex_table(path, "frequency", ("youta", "youtb"))
-            with _about(path):
-                go[coarse], co[coarse] = fit_admittance(
-                    frequency, columns[f"yout{side}"] - 1.0 / SENSE_OHM, nominal_cutoff(coarse))
+            gm[coarse], (go[coarse], co[coarse], ci[coarse]) = fit_point(folder, f"c{coarse}", side, coarse)
         fits[name] = OtaFit(gm, go, co, ci)
 
     # Sense load of a common-mode loop on each side of its node
@@ -331,17 +331,8 @@ def fit_fine(folder, fits):
         edges, admittances = {}, {}
         for coarse in COARSE_CODES:
             for code in FINE_EDGES:
-                path = folder / f"gm_c{coarse}_f{code}.dat"
-                frequency, columns = _complex_table(path, "frequency", ("gma", "gmb", "yina", "yinb"))
-                with _about(path):
-                    edges[coarse, code] = fit_transconductance(frequency, columns[f"gm{side}"])
-                    _, capacitance = fit_admittance(frequency, columns[f"yin{side}"], nominal_cutoff(coarse))
-                path = folder / f"yout_c{coarse}_f{code}.dat"
-                frequency, columns = _complex_table(path, "frequency", ("youta", "youtb"))
-                with _about(path):
-                    conductance, output = fit_admittance(
-                        frequency, columns[f"yout{side}"] - 1.0 / SENSE_OHM, nominal_cutoff(coarse))
-                admittances[coarse, code] = (conductance, output, capacitance)
+                edges[coarse, code], admittances[coarse, code] = fit_point(
+                    folder, f"c{coarse}_f{code}", side, coarse)
         fits[name].fine, fits[name].a3 = fine, a3
         fits[name].edges, fits[name].edge_admittances = edges, admittances
 

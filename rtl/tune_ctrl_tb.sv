@@ -118,14 +118,25 @@ module tune_ctrl_tb;
         model_load(code, fine_code);
     endtask
 
+    // Assert reset between clock edges and check it took hold with no edge
+    task automatic assert_reset(input string level);
+        int edges_before;
+        edges_before = edges;
+        rst_n = 1'b0;
+        #1;
+        check_reset({"reset asserted with clk ", level});
+        if (edges != edges_before) begin
+            $display("FAIL reset: a clock edge fell inside the clock-%s assertion", level);
+            failures++;
+        end
+    endtask
+
     // Step a 16-bit maximal-length LFSR
     task automatic next_random();
         lfsr = {lfsr[14:0], lfsr[15] ^ lfsr[14] ^ lfsr[12] ^ lfsr[3]};
     endtask
 
     initial begin
-        int edges_before;
-
         checks = 0;
         failures = 0;
         edges = 0;
@@ -183,14 +194,7 @@ module tune_ctrl_tb;
         // Assert reset between edges, clock low
         $display("reset: asynchronous assertion with the clock low");
         #2;
-        edges_before = edges;
-        rst_n = 1'b0;
-        #1;
-        check_reset("reset asserted with clk low");
-        if (edges != edges_before) begin
-            $display("FAIL reset: a clock edge fell inside the clock-low assertion");
-            failures++;
-        end
+        assert_reset("low");
 
         // Recover and assert again with the clock high
         $display("reset: asynchronous assertion with the clock high");
@@ -200,14 +204,7 @@ module tune_ctrl_tb;
         check_model("load after the second release");
         #5 clk = 1'b1;
         #1;
-        edges_before = edges;
-        rst_n = 1'b0;
-        #1;
-        check_reset("reset asserted with clk high");
-        if (edges != edges_before) begin
-            $display("FAIL reset: a clock edge fell inside the clock-high assertion");
-            failures++;
-        end
+        assert_reset("high");
         #3 clk = 1'b0;
         #2 rst_n = 1'b1;
         repeat (2) tick();

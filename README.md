@@ -94,15 +94,17 @@ attempts. The mirror array's own configuration (`signoff/mirror_array.toml`) end
 `SIGNOFF PASS`: zero DRC errors, an LVS match, the array's coarse steps within 5.9 %
 under 30 mismatch samples, and its planted layout fault caught.
 
-The Verilog-A model agrees with the transistors within 0.96 % at every coarse code
-at fine 8, tt (`model` bench). The tuning register passes its logic bench and reset
-test, and leaves the flow routed with no violation and 9.65 ns of setup slack at the
-slow corner and 0.139 ns of hold slack at the fast corner, with a 5 % derate. In the
-`cosim` transient the register, co-simulated in Icarus, loads the top code while the
-filter runs, and the channel select stays at 26.6 dB.
+In the same CI run, the Verilog-A model agrees with the transistors (extracted
+array) within 0.96 % at every coarse code at fine 8, tt (`model` bench). The tuning
+register passes its logic bench and reset test, and the flow leaves it routed with
+no violation, with 9.65 ns of setup slack at the slow corner and 0.139 ns of hold
+slack at the fast corner under a 5 % derate (`logic` and `flow` benches). In the
+`cosim` transient on the extracted array, the register, co-simulated in Icarus,
+loads the top code while the filter runs, and the channel select stays at 26.6 dB.
 
 The stretch goals are not met, and gate nothing: HD3 reaches -38.2 dBc at ff_cold,
-fine 0 against -46 dBc, and the dynamic range is 43.6 dB at tt against 50 dB.
+fine 0 against -46 dBc, and the dynamic range is 43.6 dB at tt against 50 dB
+(extracted array, the same CI run).
 
 To set up and run the filter's main bench (the channel-select transient at tt), and
 to run the tests:
