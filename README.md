@@ -198,12 +198,13 @@ noise, the code-0 gain spread, the trim at ff_cold under mismatch and the projec
 fine-step row stand on the pending list with their reasons, best figures and
 recorded attempts.
 
-In a fresh clone with an empty `HOME` and `CI=true`, the whole of `.ci/run` took
-23 min 51 s on 8 cores, with `make sweep` holding one of them for its first 8
-minutes. The filter's rows took 877 s and its three planted faults 488 s, and the
-mirror array's configuration under a minute. It ended in `SIGNOFF PASS` for the
-mirror array and `SIGNOFF OPEN` for the filter, with 26 of 33 items passed, every
-failure on the pending list, and every planted fault caught.
+In a fresh clone with an empty `HOME` and `CI=true`, the whole of `.ci/run` on this
+commit's sources took 27 min 45 s on 8 cores. The filter's rows took 1052 s and
+its three planted faults 527 s, and the mirror array's configuration under a
+minute. It ended in `SIGNOFF PASS` for the mirror array and `SIGNOFF OPEN` for the
+filter, with 26 of 33 items passed, every failure on the pending list, and every
+planted fault caught. Its figures are identical to those of the earlier CI run
+that the tables were written from.
 
 A `steps` mismatch sample takes about 40 s of CPU, twice the plan's ceiling of
 20 s, because most operating points need gmin stepping (see the design notes).
