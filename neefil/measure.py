@@ -12,6 +12,9 @@ CUTOFF_TOLERANCE = 1e-6
 MIN_SAMPLES_PER_PERIOD = 20
 FUNDAMENTAL_SHARE = 0.5
 HARMONIC_FLOOR_DBC = -300.0
+POLE_FIT_POINTS = 8
+POLE_FIT_ERROR = 0.35
+POLE_FIT_MIN_Q = 0.1
 
 
 class MeasureError(ValueError):
@@ -170,6 +173,53 @@ def peaking(freq, response, fc):
         if curve < 0.0:
             peak = max(peak, float(value - slope * slope / (4.0 * curve)))
     return peak
+
+
+def rejection_db(freq, response, fc):
+    """Level at fc/4 over the level at 4 fc, in dB."""
+    freq, level = _sweep(freq, response)
+    frequency = _scalar("fc", fc, positive=True)
+    wanted = _level_at(freq, level, frequency / 4.0, "wanted fc/4")
+    blocker = _level_at(freq, level, 4.0 * frequency, "blocker 4 fc")
+    return wanted - blocker
+
+
+def pole_q(freq, response, fc):
+    """Quality factor of the second-order low-pass that fits the response up to fc.
+
+    The fit is linear in 1/H = b0 + b1 s + b2 s^2 with real b, the form of a filter with
+    a real gain of either sign, and gives Q = sqrt(b0 b2) / |b1|.
+    """
+    freq = _axis("frequency", freq, minimum=3, positive=True)
+    response = _matching("response", response, freq, allow_complex=True)
+    frequency = _scalar("fc", fc, positive=True)
+    if freq[0] > frequency / 10.0:
+        raise MeasureError(f"sweep starts at {freq[0]:.6g} Hz, above fc/10 ({frequency / 10.0:.6g} Hz)")
+    inside = freq <= frequency
+    if np.count_nonzero(inside) < POLE_FIT_POINTS:
+        raise MeasureError(f"{np.count_nonzero(inside)} points up to fc, {POLE_FIT_POINTS} needed for the fit")
+    if np.any(response[inside] == 0.0):
+        raise MeasureError("response: zero at a point of the fit")
+
+    # Fit real and imaginary parts together, frequency normalised to fc
+    s = 1j * freq[inside] / frequency
+    basis = np.column_stack([np.ones_like(s), s, s * s])
+    target = 1.0 / response[inside]
+    (b0, b1, b2), *_ = np.linalg.lstsq(np.vstack([basis.real, basis.imag]),
+                                       np.concatenate([target.real, target.imag]), rcond=None)
+    if b0 * b1 <= 0.0 or b0 * b2 <= 0.0:
+        raise MeasureError(f"response is not a second-order low-pass up to fc "
+                           f"(fit {b0:.4g} + {b1:.4g} s + {b2:.4g} s^2)")
+    quality = math.sqrt(b0 * b2) / abs(b1)
+    if quality < POLE_FIT_MIN_Q:
+        raise MeasureError(f"response is not a second-order low-pass up to fc (Q {quality:.4g})")
+
+    # Check the fit, so that a response of another shape fails
+    fitted = basis @ np.array([b0, b1, b2])
+    worst = float(np.max(np.abs(fitted / target - 1.0)))
+    if worst > POLE_FIT_ERROR:
+        raise MeasureError(f"second-order fit misses the response by {100.0 * worst:.3g} % up to fc")
+    return quality
 
 
 # Coarse steps and bands

@@ -129,7 +129,7 @@ def _ac_response(path):
 # Benches
 
 def bench_ac(folder):
-    cutoffs, gains, peaks = {}, {}, []
+    cutoffs, gains, peaks, rejections, qualities = {}, {}, [], {}, {}
     for coarse in COARSE_CODES:
         for fine in FINE_EDGES:
             path = folder / f"ac_c{coarse}_f{fine}.dat"
@@ -138,6 +138,8 @@ def bench_ac(folder):
                 frequency = measure.cutoff(freq, response)
                 gains[coarse, fine] = measure.gain_at(freq, response, frequency / 10.0)
                 peaks.append(measure.peaking(freq, response, frequency))
+                rejections[coarse, fine] = measure.rejection_db(freq, response, frequency)
+                qualities[coarse, fine] = measure.pole_q(freq, response, frequency)
             cutoffs[coarse, fine] = frequency
 
     # Judge the bands from their edges at fine 0 and fine 15
@@ -158,8 +160,11 @@ def bench_ac(folder):
         ("peak_db", max(peaks)),
         ("step_err_f0_pct", low_step),
         ("step_err_f15_pct", high_step),
+        ("rejection_min_db", min(rejections.values())),
     ]
     figures += [(f"fc_c{coarse}_f{fine}_hz", cutoffs[coarse, fine])
+                for coarse in COARSE_CODES for fine in FINE_EDGES]
+    figures += [(f"q_c{coarse}_f{fine}", qualities[coarse, fine])
                 for coarse in COARSE_CODES for fine in FINE_EDGES]
 
     # Check the fine steps of the top band, where the series resistors switch

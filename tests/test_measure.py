@@ -145,6 +145,73 @@ def test_peaking_without_rise():
     assert peak == pytest.approx(10.0 * math.log10(1.01 / (1.0 + (freq[0] / pole) ** 2)), abs=1e-4)
 
 
+# Rejection and pole quality
+
+def test_rejection_butterworth():
+    natural = 2.5e6
+    freq = log_sweep(1e3, 1e9, 50)
+    response = biquad(freq, natural, SQRT_HALF)
+    fc = exact_cutoff(natural, SQRT_HALF)
+    expected = biquad_db(fc / 4.0, natural, SQRT_HALF) - biquad_db(4.0 * fc, natural, SQRT_HALF)
+    assert expected == pytest.approx(24.08, abs=0.01)
+    assert measure.rejection_db(freq, response, fc) == pytest.approx(expected, abs=0.01)
+
+
+@pytest.mark.parametrize("quality, expected", [(0.586, 20.6), (1.0, 28.5)])
+def test_rejection_follows_quality(quality, expected):
+    natural = 1e5
+    freq = log_sweep(1e2, 1e8, 50)
+    fc = exact_cutoff(natural, quality)
+    exact = biquad_db(fc / 4.0, natural, quality) - biquad_db(4.0 * fc, natural, quality)
+    assert exact == pytest.approx(expected, abs=0.1)
+    assert measure.rejection_db(freq, biquad(freq, natural, quality), fc) == pytest.approx(
+        exact, abs=0.01)
+
+
+def test_rejection_sweep_ends_before_blocker_fails():
+    freq = log_sweep(1e3, 3e6, 50)
+    with pytest.raises(MeasureError, match="blocker"):
+        measure.rejection_db(freq, biquad(freq, 1e6, SQRT_HALF), 1e6)
+
+
+@pytest.mark.parametrize("quality", [0.5, 0.62, 1.0])
+@pytest.mark.parametrize("gain", [1.0, -1.25])
+def test_pole_q_known(quality, gain):
+    natural = 3.3e6
+    freq = log_sweep(1e3, 1e9, 40)
+    response = biquad(freq, natural, quality, gain)
+    fc = measure.cutoff(freq, response)
+    assert measure.pole_q(freq, response, fc) == pytest.approx(quality, rel=1e-6)
+
+
+def test_pole_q_extra_pole_raises_quality():
+    natural = 1e6
+    freq = log_sweep(1e3, 1e9, 40)
+    response = biquad(freq, natural, SQRT_HALF) / (1.0 + 1j * freq / 5e6)
+    fc = measure.cutoff(freq, response)
+    assert 1.03 * SQRT_HALF < measure.pole_q(freq, response, fc) < 1.12 * SQRT_HALF
+
+
+def test_pole_q_constant_phase_fails():
+    freq = log_sweep(1e3, 1e9, 40)
+    response = biquad(freq, 1e6, SQRT_HALF, np.exp(0.4j))
+    with pytest.raises(MeasureError):
+        measure.pole_q(freq, response, measure.cutoff(freq, response))
+
+
+def test_pole_q_first_order_fails():
+    freq = log_sweep(1e3, 1e9, 40)
+    response = 1.0 / (1.0 + 1j * freq / 1e6)
+    with pytest.raises(MeasureError, match="second-order"):
+        measure.pole_q(freq, response, measure.cutoff(freq, response))
+
+
+def test_pole_q_sweep_starts_late_fails():
+    freq = log_sweep(2e5, 1e9, 40)
+    with pytest.raises(MeasureError, match="above fc/10"):
+        measure.pole_q(freq, biquad(freq, 1e6, SQRT_HALF), 1e6)
+
+
 # Coarse steps and bands
 
 def test_step_ratios():
@@ -356,6 +423,8 @@ CALLS = {
     "cutoff": (measure.cutoff, {"freq": FREQ, "response": RESPONSE}),
     "gain_at": (measure.gain_at, {"freq": FREQ, "response": RESPONSE, "f": 1e5}),
     "peaking": (measure.peaking, {"freq": FREQ, "response": RESPONSE, "fc": 1e6}),
+    "rejection_db": (measure.rejection_db, {"freq": FREQ, "response": RESPONSE, "fc": 1e6}),
+    "pole_q": (measure.pole_q, {"freq": FREQ, "response": RESPONSE, "fc": 1e6}),
     "step_ratios": (measure.step_ratios, {"cutoffs": np.array([1e5, 1.6e5, 2.6e5])}),
     "step_error_pct": (measure.step_error_pct,
                        {"cutoffs": np.array([1e5, 1.6e5, 2.6e5]), "ratio": 1.618}),

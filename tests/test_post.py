@@ -25,6 +25,8 @@ TOLERANCES = [
     (r"step_worst", "absolute", 0.0),
     (r"gain_.*_db", "absolute", 1e-3),
     (r"peak_db", "absolute", 2e-3),
+    (r"q_c[0-9]+_f[0-9]+", "relative", 1e-4),
+    (r"rejection_min_db", "absolute", 0.01),
     (r"hd[23]_dbc|dr_db|rejection_db", "absolute", 0.01),
     (r"vout_pp_mv|vn_uv", "relative", 1e-3),
     (r"vn_.*_uv|share_.*_pct", "absolute", 1e-3),
@@ -128,6 +130,16 @@ def test_ac_keeps_gain_sign(capsys):
     figures = parse_figures(out)
     assert figures["gain_top_db"] == pytest.approx(0.31, abs=2e-3)
     assert figures["gain_bottom_db"] == pytest.approx(-0.42, abs=2e-3)
+
+
+def test_ac_rejection_from_lowest_quality(capsys):
+    _, out, _ = run(["ac", "--dir", str(CASES / "ac")], capsys)
+    figures = parse_figures(out)
+
+    # Code 3, fine 0 has Q = 0.62, below the Butterworth's 24.08 dB at every other code
+    assert figures["rejection_min_db"] == pytest.approx(21.67, abs=0.02)
+    assert figures["q_c3_f0"] == pytest.approx(0.62, rel=1e-4)
+    assert figures["q_c9_f15"] == pytest.approx(0.85, rel=1e-4)
 
 
 def test_steps_worst_index(capsys):

@@ -60,9 +60,9 @@ def exact_peak_db(natural, quality, fc, start):
 
 
 def sweep(natural):
-    # Take the points of a sweep from 1 kHz that fall between f0/15 and 4 f0
+    # Take the points of a sweep from 1 kHz that fall between f0/15 and 5 f0
     first = math.ceil(POINTS_PER_DECADE * math.log10(natural / 15.0 / 1e3))
-    last = math.floor(POINTS_PER_DECADE * math.log10(4.0 * natural / 1e3))
+    last = math.floor(POINTS_PER_DECADE * math.log10(5.0 * natural / 1e3))
     return 1e3 * 10.0 ** (np.arange(first, last + 1) / POINTS_PER_DECADE)
 
 
@@ -84,7 +84,7 @@ def make_ac(folder):
     qualities = {(9, 15): 0.85, (3, 0): 0.62}
     inverted = {(5, 0)}
 
-    cutoffs, gains, peaks = {}, {}, []
+    cutoffs, gains, peaks, rejections, fitted = {}, {}, [], [], {}
     for coarse in range(11):
         low = 64e3 * 1.618 ** coarse * (1.0 + low_spread[coarse])
         for fine, natural in ((0, low), (15, low * 2.1 * (1.0 + span_spread[coarse]))):
@@ -98,6 +98,9 @@ def make_ac(folder):
             cutoffs[key] = fc
             gains[key] = gain_db + float(biquad_db(fc / 10.0, natural, quality, 1.0))
             peaks.append(exact_peak_db(natural, quality, fc, freq[0]))
+            rejections.append(float(biquad_db(fc / 4.0, natural, quality, 1.0)
+                                    - biquad_db(4.0 * fc, natural, quality, 1.0)))
+            fitted[key] = quality
 
     # Derive the bench figures from the closed-form cutoffs
     low = np.array([cutoffs[coarse, 0] for coarse in range(11)])
@@ -112,8 +115,11 @@ def make_ac(folder):
         ("peak_db", max(peaks)),
         ("step_err_f0_pct", float(np.max(np.abs(low[1:] / low[:-1] / 1.618 - 1.0)) * 100.0)),
         ("step_err_f15_pct", float(np.max(np.abs(high[1:] / high[:-1] / 1.618 - 1.0)) * 100.0)),
+        ("rejection_min_db", min(rejections)),
     ]
     figures += [(f"fc_c{coarse}_f{fine}_hz", cutoffs[coarse, fine])
+                for coarse in range(11) for fine in (0, 15)]
+    figures += [(f"q_c{coarse}_f{fine}", fitted[coarse, fine])
                 for coarse in range(11) for fine in (0, 15)]
 
     # Write the inner fine codes of the top band, with a jump at 8 and a dip at 11
