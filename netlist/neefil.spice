@@ -26,7 +26,9 @@ xgm2 vdd vss vtail v1n v1p outp outn vc2 vc2b en0 en1 en2 en3 en4 en5 ota
 xcm1 vdd vss vbp vcm sense1p sense1n vc1 vc1b cmfb_v1
 xcm2 vdd vss vbp vcm sense2p sense2n vc2 vc2b cmfb
 
-* C1 of 2.5 pF and C2 of 5 pF differential, each plate behind its series resistor
+* C1 of 2.7 pF and C2 of 4.45 pF differential, each plate behind its series resistor.
+* C1/C2 of 0.61 rather than 0.5 sets the nominal pole Q to 0.78, because the output
+* conductance of the weak-inversion sinks damps the Q to about 0.6 in the lower bands.
 xc1p v1p vss fine0 fine1 fine2 fine3 plate_c1
 xc1n v1n vss fine0 fine1 fine2 fine3 plate_c1
 xc2p outp vss fine0 fine1 fine2 fine3 plate_c2
@@ -52,12 +54,11 @@ xr3 r3 r4 vss rppd w=2u l=3.74u m=1 b=0
 xs3 r3 fine2 r4 vss sg13_lv_nmos w=11.8u l=0.13u ng=4 m=1
 xr4 r4 plate vss rppd w=2u l=7.48u m=1 b=0
 xs4 r4 fine3 plate vss sg13_lv_nmos w=11.8u l=0.13u ng=4 m=1
-* 57 um square, 4.9 pF
-xc plate vss cap_cmim w=57u l=57u m=1
+* 60 um square, 5.4 pF
+xc plate vss cap_cmim w=60u l=60u m=1
 .ends plate_c1
 
-* Twice the capacitance, so half the resistance: 4 um wide resistors, switches twice as
-* wide
+* The larger plate takes 4 um wide resistors and switches twice as wide
 .subckt plate_c2 top vss fine0 fine1 fine2 fine3
 xr0 top r1 vss rppd w=4u l=1.78u m=1 b=0
 xr1 r1 r2 vss rppd w=4u l=0.867u m=1 b=0
@@ -68,6 +69,6 @@ xr3 r3 r4 vss rppd w=4u l=3.48u m=1 b=0
 xs3 r3 fine2 r4 vss sg13_lv_nmos w=23.5u l=0.13u ng=8 m=1
 xr4 r4 plate vss rppd w=4u l=6.98u m=1 b=0
 xs4 r4 fine3 plate vss sg13_lv_nmos w=23.5u l=0.13u ng=8 m=1
-* 81 um square, 9.8 pF
-xc plate vss cap_cmim w=81u l=81u m=1
+* 77 um square, 8.9 pF
+xc plate vss cap_cmim w=77u l=77u m=1
 .ends plate_c2
