@@ -4,8 +4,10 @@ Neefil datasheet
 Neefil is a fully differential second-order Butterworth gm-C low-pass filter for
 the channel select of a low-IF receiver, built with 1.2 V ``sg13_lv`` devices on IHP
 SG13G2. Four identical OTAs form a Tow-Thomas biquad on two pairs of MIM integrating
-capacitors, C1 of 2.5 pF and C2 of 5 pF differential. Its cutoff tunes from below
-100 kHz to above 10 MHz in eleven overlapping bands.
+capacitors, C1 of 2.7 pF and C2 of 4.45 pF differential. The ratio of 0.61 in
+place of 0.5 sets a nominal pole Q of 0.78, which the output conductance of the
+weak-inversion sinks damps to about 0.7 in the lower bands. Its cutoff tunes from
+below 100 kHz to above 10 MHz in eleven overlapping bands.
 
 Each OTA is a PMOS source-coupled pair whose drain currents are divided by a
 golden-ratio mirror array before they reach the outputs. The array's six weights of

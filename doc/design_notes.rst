@@ -736,7 +736,7 @@ difference fell to 0.82 %, at code 10.
 The parasitics that the model carries are larger than the first estimate suggested:
 each side of an OTA has about 190 fF at its output and 135 fF at its input, and each
 common-mode loop adds 16.5 fF of sense load on each side of its node. Node v1 holds
-three outputs, two inputs and one sense, about 0.87 pF on each 4.9 pF plate, so
+three outputs, two inputs and one sense, about 0.87 pF on each 4.9 pF plate of C1 as it then stood, so
 leaving them out would move the cutoff by about 8 %.
 
 Model sweep: sweep windows and record lengths
