@@ -19,6 +19,9 @@ SWITCH_W_PER_FINGER = 0.06
 SWITCH_W_MIN = 3.0
 SOURCE_W_PER_FINGER = 2.0
 SWITCH_L = 0.13
+# drain switches: weight index -> width, fingers and the diode node's level where the
+# weight conducts alone at fine 15, ss_cold (codes 5, 3 and 1)
+DRAIN_SWITCHES = {3: (6.0, 4, 0.336), 4: (5.0, 4, 0.307), 5: (3.8, 2, 0.282)}
 CASCODE_W, CASCODE_L, CASCODE_NG = 4, 0.5, 2
 INVERTER_WP, INVERTER_WN = 1, 0.5
 PULL_DOWN_W = 0.3
@@ -61,6 +64,9 @@ def write_layout_params(path):
         f"set cascode_l {CASCODE_L:g}",
         f"set cascode_fingers {CASCODE_NG}",
         f"set switch_l {SWITCH_L:g}",
+        f"set drain_switch_weights {{{words(DRAIN_SWITCHES)}}}",
+        f"set drain_switch_w {{{words(switch[0] for switch in DRAIN_SWITCHES.values())}}}",
+        f"set drain_switch_fingers {{{words(switch[1] for switch in DRAIN_SWITCHES.values())}}}",
         f"set source_switch_w {{{words(source_w(f) for f in FINGERS)}}}",
         f"set sink_source_w {source_w(UNIT):g}",
         f"set standing_source_w {source_w(STANDING):g}",
@@ -99,7 +105,8 @@ def main():
             gate = f"g{side}_{index}"
             switch = gate_switch_w(fingers)
             source = f"s{side}_{index}"
-            sheet.mos("nmos", x, y0, f"Mw{side}_{index}", diode, gate, source, "vss", width(fingers), FINGER_L, fingers,
+            drain = f"h{side}_{index}" if index in DRAIN_SWITCHES else diode
+            sheet.mos("nmos", x, y0, f"Mw{side}_{index}", drain, gate, source, "vss", width(fingers), FINGER_L, fingers,
                       f"weight x^{2 * index - 1 if index else 0}: {fingers} fingers of {FINGER_W}/{FINGER_L}, W L over 2.3 um2 for step sigma")
             sheet.mos("nmos", x, y0 + 150, f"Mtn{side}_{index}", gate, f"en{index}", diode, "vss", switch, SWITCH_L, 1,
                       "0.06 um a finger for equal switch RC, 3 um at least so its noise stays below the weight's")
@@ -110,6 +117,14 @@ def main():
             sheet.mos("nmos", x + 250, y0 + 150, f"Ms{side}_{index}", source, f"en{index}", "vss", "vss",
                       source_w(fingers), SWITCH_L, fingers,
                       "source switch, 2 um a finger: an off weight leaks about 14 nA a finger at ff_hot with its gate at vss")
+            if index in DRAIN_SWITCHES:
+                # The x^5, x^7 and x^9 drains reach the diode node through a switch, so that
+                # their junctions and drain tracks leave it at code 10.
+                drain_w, drain_ng, level = DRAIN_SWITCHES[index]
+                sheet.mos("nmos", x + 250, y0 + 330, f"Md{side}_{index}", diode, f"en{index}", drain, "vss",
+                          drain_w, SWITCH_L, drain_ng,
+                          f"drain switch, 19 mV at 31 uA from a diode node at {level} V (code {11 - 2 * index}, fine 15, "
+                          "ss_cold); even fingers put the diode node on inner diffusion")
 
     # output devices on each gate line, each on an always-on source device like a weight's switch
     def output(x, y, name, drain, gate, fingers, finger_w, note):

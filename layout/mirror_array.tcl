@@ -18,7 +18,10 @@ set classes {}
 set nweights [llength $weight_fingers]
 for {set k 0} {$k < $nweights} {incr k} {
     set n [lindex $weight_fingers $k]
-    foreach h {1 2} { matched w${h}_$k $n $h d$h g${h}_$k s${h}_$k }
+    foreach h {1 2} {
+        set drain [expr {$k in $drain_switch_weights ? "h${h}_$k" : "d$h"}]
+        matched w${h}_$k $n $h $drain g${h}_$k s${h}_$k
+    }
     lappend classes [list weight$k w1_$k w2_$k]
 }
 foreach h {1 2} o {outn outp} {
@@ -365,14 +368,14 @@ proc viabox {layer x y} {
 
 # Structure, bottom to top: a PMOS row (gate switches, inverters) in an n-well, an NMOS row
 # of gate switches, pull-downs, inverters and cascodes, rows of source switches and
-# always-on source devices, then the matched array. Every row is a line of islands, one
-# device segment each, all gates vertical, with gate contacts under the diffusion. Over
-# each row a band of horizontal Metal2 tracks takes the sources and drains, under it a
-# second band takes the gates. Each track runs straight to a vertical Metal3 column of
-# its net, left or right of the rows (every net has one side); a track to the left and
-# one to the right share a level where they do not meet. A substrate tie row (p+, Metal1
-# on vss) lies under every row, and vertical Metal1 rails at both sides join them: vss is
-# the one net on the substrate.
+# always-on source devices, the last with the drain-switch hub at its two ends, then the
+# matched array. Every row is a line of islands, one device segment each, all gates
+# vertical, with gate contacts under the diffusion. Over each row a band of horizontal
+# Metal2 tracks takes the sources and drains, under it a second band takes the gates. Each
+# track runs straight to a vertical Metal3 column of its net, left or right of the rows
+# (every net has one side); a track to the left and one to the right share a level where
+# they do not meet. A substrate tie row (p+, Metal1 on vss) lies under every row, and
+# vertical Metal1 rails at both sides join them: vss is the one net on the substrate.
 
 
 # A row is a dict: kind (n|p), islands, polys (x of poly lines over field, of length Lpoly,
@@ -388,6 +391,15 @@ proc island {x L nf w terms gate} {
 
 proc island_width {L nf} {
     return [expr {2 * $::sd_end + $nf * $L + ($nf - 1) * $::sd_width}]
+}
+
+proc island_end {isl} {
+    dict with isl {}
+    return [expr {$x + ($nf - 1) * $pitch + $L / 2 + $::sd_end}]
+}
+
+proc shift_islands {islands dx} {
+    return [lmap isl $islands { dict set isl x [expr {[dict get $isl x] + $dx}] }]
 }
 
 proc supply_of {row} {
@@ -760,6 +772,12 @@ foreach lim {lim1a lim1b lim2a lim2b} {
     lappend source_items [list Mon$lim $switch_l $limiter_fingers [expr {round(double($limiter_source_w) / $limiter_fingers / $grid) * $grid}] [list vss s$lim] vdd]
 }
 
+# the hub: drain switches of x^5, x^7 and x^9
+set hub_items {}
+foreach k $drain_switch_weights nf $drain_switch_fingers w $drain_switch_w {
+    foreach h {1 2} { lappend hub_items [list Md${h}_$k $switch_l $nf [expr {round(double($w) / $nf / $grid) * $grid}] [list h${h}_$k d$h] en$k] }
+}
+
 # NMOS gate switches, pull-downs, inverters and cascodes, a weight after the other
 set nswitch_items {}
 for {set k 0} {$k < $nweights} {incr k} {
@@ -797,6 +815,22 @@ proc switch_rows {} {
             lappend packed [dict create kind $kind islands $islands polys {} Lpoly 0]
         }
     }
+
+    # Split the hub over the ends of the last source row, each half's drain switches on the
+    # side where finish_rows puts that half's gate line and switched drains.
+    set left [lindex [pack_rows n [lsearch -all -inline $::hub_items Md1_*] $::x_left $::array_right] 0]
+    set right [lindex [pack_rows n [lsearch -all -inline $::hub_items Md2_*] $::x_left $::array_right] 0]
+    set left_w [expr {[island_end [lindex $left end]] - $::x_left + 0.40}]
+    set right_w [expr {[island_end [lindex $right end]] - $::x_left + 0.40}]
+    set right [shift_islands $right [expr {$::array_right - $right_w + 0.40 - $::x_left}]]
+    set last [lindex $packed end]
+    set islands [dict get $last islands]
+    if {[island_end [lindex $islands end]] + $left_w + $right_w <= $::array_right} {
+        lset packed end [dict set last islands [concat $left [shift_islands $islands $left_w] $right]]
+    } else {
+        lappend packed [dict create kind n islands [concat $left $right] polys {} Lpoly 0]
+    }
+
     foreach row $packed {
         dict set row flip [expr {[incr i] % 2}]
         lappend rows [with_tracks $row [dict get $row flip]]
@@ -878,8 +912,8 @@ proc row_net_count {rows} {
     return [llength $nets]
 }
 
-# Each net gets one side, where most of its first-pass tracks went (main_side); the
-# second pass pairs a left-going and a right-going track only where both go to their own
+# Each net gets one side, where most of its first-pass tracks went (main_side), except
+# that d1, d2 and the switched drains take their half's side of the hub; the second pass pairs a left-going and a right-going track only where both go to their own
 # sides. Then each twin pair of the array's rows gets the larger of its two bands again.
 proc finish_rows {rows} {
     global main_side
@@ -893,6 +927,10 @@ proc finish_rows {rows} {
     dict for {net sides} $votes {
         set nl [llength [lsearch -all -exact $sides left]]
         set main_side($net) [expr {$nl * 2 >= [llength $sides] ? "left" : "right"}]
+    }
+    # pin the hub's nets to their half's side
+    foreach net [array names main_side -regexp {^[dh][12](_\d+)?$}] {
+        set main_side($net) [expr {[string index $net 1] == 1 ? "left" : "right"}]
     }
     set rows [lmap row $rows { with_tracks $row [dict get $row flip] }]
     set bands [dict create]

@@ -13,6 +13,9 @@ set cascode_w 4
 set cascode_l 0.5
 set cascode_fingers 2
 set switch_l 0.13
+set drain_switch_weights {3 4 5}
+set drain_switch_w {6 5 3.8}
+set drain_switch_fingers {4 4 2}
 set source_switch_w {10 16 42 110 288 754}
 set sink_source_w 10
 set standing_source_w 4
