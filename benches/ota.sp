@@ -12,9 +12,10 @@ vd2 d2p d2 0
 xarray vdd 0 cs en0 en1 en2 en3 en4 en5 d1 d2 pm1 pm2 outp outn t1 t2 mirror_array
 xcmfb vdd 0 vbp vcm outp outn vctl vctlb cmfb
 
-* filter plates of C1 behind rppd
-xcp outp 0 fine0 fine1 fine2 fine3 plate_c1
-xcn outn 0 fine0 fine1 fine2 fine3 plate_c1
+* filter plates of C1 on their triode returns
+xzero vdd 0 vtail vz zero_bias
+xcp outp 0 vz plate_c1
+xcn outn 0 vz plate_c1
 * AC current probes, open at DC
 vmp outp mp dc 0 ac 0
 vmn outn mn dc 0 ac 0 180

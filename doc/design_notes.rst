@@ -803,3 +803,146 @@ reports each OTA's output common mode at code 0, fine 8 and fails beyond 20 mV. 
 ff_hot the error fell to 5.4 mV, and the model's cutoffs to within 1.8 % of the
 ``ac`` bench at fine 0 and 15 (``signoff sim benches/sweep.toml sweep`` at ff_hot
 against the sign-off run's ``ac`` bench, extracted array).
+
+Drain switches on the large weights
+-----------------------------------
+
+Every weight's drain sat on the diode node, so at code 10, where x^0 alone is the
+diode, ``d1`` carried 474 fF of drawn wiring, the drain junctions of the off weights
+and their overlap to gate lines held at vss. The weights x^5, x^7 and x^9 conduct
+only at codes 0 to 5, where ``d1`` sits lowest, so each now reaches ``d1`` through an
+NMOS drain switch on its own enable, at a hub at the end of the last source-switch
+row of its half. x^0, x^1 and x^3 stay on ``d1`` and the source switches stay, so
+the off weights remain stacked against leakage at ff_hot.
+
+Each switch is sized for under 20 mV at the full branch current (30.7 uA) at the
+code where its weight conducts alone, at ss_cold and fine 15, where ``d1`` sits
+highest. The table gives the drops from an operating point of one OTA with its
+common-mode loop (schematic, a scratch deck beside the ``ota`` bench). At ss_hot the
+drops are 10.5 mV to 11.9 mV, because ``d1`` sits 90 mV to 115 mV lower there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Weight
+     - Code
+     - ``d1`` (V)
+     - Switch
+     - Drop at ss_cold (mV)
+   * - x^5
+     - 5
+     - 0.336
+     - 6.0/0.13 um, 4 fingers
+     - 18.7
+   * - x^7
+     - 3
+     - 0.307
+     - 5.0/0.13 um, 4 fingers
+     - 18.7
+   * - x^9
+     - 1
+     - 0.282
+     - 3.8/0.13 um, 2 fingers
+     - 19.1
+
+The wiring on ``d1`` fell from 473.8 fF to 246.5 fF (256.7 fF on ``d2``), and the
+whole diode node at code 10 from 1.77 pF to 0.79 pF at tt (0.82 pF at ff_hot), read
+from the node admittance in a copy of the ``array`` deck. The code-10 pole of the
+array rose from 31.3 MHz to 68.6 MHz at tt, from 26.0 MHz to 57.5 MHz at ff_hot and
+from 47.5 MHz to 136.7 MHz at ss_cold (``array`` bench, ``signoff sim --samples 0``,
+extracted). The worst step of the array alone in 30 samples at tt is 5.65 %, and the
+area grew from 37,321 um2 to 40,398 um2. Failures on the way, with cause and fix:
+
+1. The first switches, 5.2 um and 4.4 um wide, dropped 22.0 mV and 21.7 mV on x^5
+   and x^7. They were widened to 6.0 um and 5.0 um.
+2. With the switches appended after the output devices' sources and no hub, DRC and
+   LVS passed, but the pole reached only 65.0 MHz at tt and 54.6 MHz at ff_hot, with
+   845 fF effective on ``d1``. The columns of ``d1`` and ``d2`` had both landed on the
+   right, side by side, and their 18 fF of coupling counts twice for a differential
+   signal.
+3. One hub at the right end of the row made it worse. Its tracks flipped the side
+   vote, ``d1`` moved its column to the left, and its hub track grew to 131 um. The
+   hub is now split by half, and each half's gate lines and switched drains are
+   pinned to its own side.
+
+Pole Q in the lower bands
+-------------------------
+
+In the ``ac`` sweeps of the design before this change, the phase at the -3 dB
+frequency at fine 15 was -74.7 degrees at ss_hot, code 0, and about -77 degrees at
+ss_cold, codes 0 to 5, against -90 degrees for a Butterworth. The attenuation at 4 fc
+was 20.7 dB to 21.8 dB there, against 24.1 dB for a Butterworth, and the DC gain
+-0.43 dB at ss_hot, code 0, fine 15. The ``ac`` bench now fits a second-order
+low-pass to each response up to its cutoff and prints the pole Q of every code.
+
+The cause is the output conductance of the NMOS sinks. The output devices of the
+array (L = 1.1 um, VDS near 0.3 V) run in weak inversion at the low codes, where
+drain-induced barrier lowering gives them a gds/ID of 0.9 to 1.1 per volt, against
+0.026 per volt for the PMOS mirror outputs. At tt, code 0, fine 15 each output sees
+0.36 uA in its sink with 0.33 uS and 0.145 uA in its standing sink with 0.13 uS
+(operating point of the ``ac`` deck). That loss on both nodes damps the pole Q
+to about 0.6 at fine 15, most at the slow corners.
+
+Two fixes were weighed before the capacitor ratio was changed:
+
+1. A sink of two stacked devices halves gds, but its ratio to the weight drifts
+   13.5 % between weak and strong inversion and it adds about 0.5 pF to the diode
+   node (estimate, not built).
+2. A lower gm3 raises the Q as the capacitor ratio does, but it changes the bias
+   of one OTA against the other three.
+
+C1/C2 is now 0.61 (C1 2.7 pF, C2 4.45 pF differential) in place of 0.5, which puts
+the nominal Q at 0.78 and the damped Q of codes 0 to 7 at 0.66 to 0.81 over the
+corners. The least attenuation at 4 fc over codes 0 to 7 is 22.64 dB (ss_hot,
+code 0, fine 15), and the bottom gain -0.42 dB at ss_hot (``ac`` bench at each
+corner, ``signoff sim``, extracted array). The project row ``rejection_every_code``
+now holds the attenuation at 4 fc to 22 dB at every code at fine 0 and 15. The
+higher nominal Q lifts the -3 dB point of code 0, and the bottom cutoff at ff_cold
+rose from 86.4 kHz to 96.9 kHz, 3 % inside its limit.
+
+Plate zero over the corners
+---------------------------
+
+With the drain switches the code-10 mirror pole sits at 3.6 times the top cutoff at
+ff_hot (57.5 MHz against 15.9 MHz at fine 15), 5.0 times at tt and 12.5 times at
+ss_cold (136.7 MHz against 10.9 MHz). The plates' series zero must sit near the pole
+where the pole is low, and well above 4 fc where the pole is far, because above the
+zero the plate turns resistive and the roll-off flattens. The ``rppd`` resistors
+were 10 % low at the fast corners and flat in temperature, so they go the wrong way.
+The figures below come from scratch copies of the ``ac`` deck at codes 9 and 10 with
+the plates replaced, at each corner, on the extracted array.
+
+1. Every segment and switch of both plates scaled by one factor, with equal R C on
+   both plates: peaking at ff_hot, fine 15 needs at least 0.93 of the former
+   resistance for 0.4 dB (0.525 dB at 0.8, 0.338 dB at 1.0), while ss_cold needs at
+   most 0.56 for 22 dB at 4 fc (22.7 dB at 0.5, 20.4 dB at 0.65). The segment law,
+   linear in the fine code, also over-compensates fine 8, where the channel select
+   runs: 21.7 dB at 4 fc at tt with 0.75. No factor meets both corners.
+2. The resistors replaced by an NMOS in triode from each plate's bottom plate to
+   vss, its gate ``vz`` from a replica of the code-10 diode (a PMOS of 0.105 of the
+   tail into one weight finger), so that its conductance follows the diode's gm over
+   the fine code, process and temperature. With 18 fingers on each C1 plate,
+   peaking at ff_hot was 0.42 dB and the attenuation at 4 fc at ss_cold 20.6 dB,
+   against 0.53 dB and 21.6 dB with 20 fingers. Fine 8 at tt gives 25.5 dB.
+3. The replica at half and at twice the current density, and the triode at
+   L = 0.5 um. The two densities left the spread between ff_hot and ss_cold as it
+   was. The short device, with 8 fingers, over-compensated every corner (11 dB to
+   20 dB at 4 fc) and was not refit, because its threshold no longer matches the
+   weights'.
+
+The triode return of the second attempt is what the filter now carries, with 17
+fingers on each C1 plate and 28 on each C2 plate (equal R C). The tracking leaves the
+diode node's own capacitance, 0.82 pF at ff_hot against 0.51 pF at ss_cold, which
+moves the pole by a factor of 1.6 that no gm follows. The fast corners are therefore
+compensated and the slow corners over-compensated at the top codes. In the ``ac``
+bench at each corner (``signoff sim``, extracted array) the peaking is at most
+0.355 dB (ff_cold), the channel select 24.9 dB at tt (``main``), and the attenuation
+at 4 fc 19.96 dB at ss_cold (code 10, fine 15) and 20.58 dB at ss_hot (code 10,
+fine 0). The row ``rejection_every_code`` is therefore on the pending list. A zero
+that also follows the diode node's capacitance, or less capacitance on that node
+that depends on the inversion level, would be needed.
+
+The fine steps of the top band now follow the DAC alone. The first step adds 23 % to
+the tail current, and the cutoff rises by 13.7 % at tt and 14.9 % at ss_hot, where the
+old segments had held it to 11.45 % at worst. The row ``fine_step_top`` stays on the
+pending list with these figures.

@@ -256,7 +256,7 @@ NOISE_GROUPS = [
     ("enable inverters", r"\.xgm\d\.xarray\.xmi[pn]"),
     ("extracted array", r"\.xgm\d\.xarray\."),
     ("cmfb", r"\.xcm[12]\."),
-    ("bias and dac", r"\.x(bias|dac)\."),
+    ("bias and dac", r"\.x(bias|dac|zero)\."),
     ("plates", r"\.xc[12][pn]\."),
     ("testbench", r"."),
 ]
