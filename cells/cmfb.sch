@@ -14,21 +14,95 @@ C {ipin.sym} -400 -380 0 0 {name=p6 lab=outn}
 C {opin.sym} -400 -360 0 0 {name=p7 lab=vctl}
 C {opin.sym} -400 -340 0 0 {name=p8 lab=vctlb}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=Mtp l=2u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=Mtp l=2u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 -300 0 0 {name=l2 lab=vbp}
 C {lab_pin.sym} 20 -270 0 1 {name=l3 lab=tail_p}
 C {lab_pin.sym} 20 -300 0 1 {name=l4 lab=vdd}
-T {Three fingers of the 2 uA vbp unit give 6 uA.
-Both tails draw the 12 uA budget at 1.2 V
-(12.1 uA at 1.32 V).} 70 -340 0 0 0.2 0.2 {}
+T {Two fingers of the 2 uA vbp unit give 4 uA.
+With the four 1 uA lead tails the cell draws
+the same 12 uA budget as before.} 70 -340 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -300 0 0 {name=Mtn l=2u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -300 0 0 {name=Mtn l=2u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -330 0 1 {name=l5 lab=vdd}
 C {lab_pin.sym} 380 -300 0 0 {name=l6 lab=vbp}
 C {lab_pin.sym} 420 -270 0 1 {name=l7 lab=tail_n}
 C {lab_pin.sym} 420 -300 0 1 {name=l8 lab=vdd}
 T {Same as Mtp, for the outn pair.} 470 -320 0 0 0.2 0.2 {}
+
+T {Lead pairs} -440 -760 0 0 0.3 0.3 {}
+T {M5 to M8 copy M1 to M4 at half their current, each on its own tail.
+Cfp and Cfn join the tails, so these pairs pass the output common mode only
+above about 10 MHz, where they add about 45 % to the transconductance of the
+main pairs. The loop gets a zero near 7 MHz, and the code-10 crossovers keep
+their phase without the lead of the plate resistors. At DC the lead tails fix
+their currents, so the DC gain follows gm of the main pairs over the corners
+as before. Resistor degeneration of the main pairs gave the same lead, but its
+DC gain stopped tracking gm and fell 16 % at ss_cold.} -440 -720 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 -550 0 0 {name=Mfp1 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -80 -580 0 1 {name=l130 lab=vdd}
+C {lab_pin.sym} -120 -550 0 0 {name=l131 lab=vbp}
+C {lab_pin.sym} -80 -520 0 1 {name=l132 lab=lead_p1}
+C {lab_pin.sym} -80 -550 0 1 {name=l133 lab=vdd}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -550 0 0 {name=Mfp2 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 -580 0 1 {name=l134 lab=vdd}
+C {lab_pin.sym} 80 -550 0 0 {name=l135 lab=vbp}
+C {lab_pin.sym} 120 -520 0 1 {name=l136 lab=lead_p2}
+C {lab_pin.sym} 120 -550 0 1 {name=l137 lab=vdd}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -550 0 0 {name=Mfn1 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 -580 0 1 {name=l138 lab=vdd}
+C {lab_pin.sym} 280 -550 0 0 {name=l139 lab=vbp}
+C {lab_pin.sym} 320 -520 0 1 {name=l140 lab=lead_n1}
+C {lab_pin.sym} 320 -550 0 1 {name=l141 lab=vdd}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -550 0 0 {name=Mfn2 l=4u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 -580 0 1 {name=l142 lab=vdd}
+C {lab_pin.sym} 480 -550 0 0 {name=l143 lab=vbp}
+C {lab_pin.sym} 520 -520 0 1 {name=l144 lab=lead_n2}
+C {lab_pin.sym} 520 -550 0 1 {name=l145 lab=vdd}
+T {Half a unit each, about 1.05 uA. A mismatch
+between the two tails of a lead pair reaches
+vctl - vctlb as offset, so they are 4u square
+rather than half of a 2u finger.} 560 -580 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 -450 0 0 {name=M5 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -80 -480 0 1 {name=l146 lab=lead_p1}
+C {lab_pin.sym} -120 -450 0 0 {name=l147 lab=outp}
+C {lab_pin.sym} -80 -420 0 1 {name=l148 lab=vctl}
+C {lab_pin.sym} -80 -450 0 1 {name=l149 lab=vdd}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -450 0 0 {name=M6 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 -480 0 1 {name=l150 lab=lead_p2}
+C {lab_pin.sym} 80 -450 0 0 {name=l151 lab=vcm}
+C {lab_pin.sym} 120 -420 0 1 {name=l152 lab=vctlb}
+C {lab_pin.sym} 120 -450 0 1 {name=l153 lab=vdd}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -450 0 0 {name=M7 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 -480 0 1 {name=l154 lab=lead_n1}
+C {lab_pin.sym} 280 -450 0 0 {name=l155 lab=outn}
+C {lab_pin.sym} 320 -420 0 1 {name=l156 lab=vctl}
+C {lab_pin.sym} 320 -450 0 1 {name=l157 lab=vdd}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -450 0 0 {name=M8 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 -480 0 1 {name=l158 lab=lead_n2}
+C {lab_pin.sym} 480 -450 0 0 {name=l159 lab=vcm}
+C {lab_pin.sym} 520 -420 0 1 {name=l160 lab=vctlb}
+C {lab_pin.sym} 520 -450 0 1 {name=l161 lab=vdd}
+T {Same length as M1 to M4. Each adds about
+5 fF to its filter node.} 560 -470 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/cap_cmim.sym} 800 -500 0 0 {name=Cfp model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {lab_pin.sym} 800 -530 0 1 {name=l162 lab=lead_p1}
+C {lab_pin.sym} 800 -470 0 1 {name=l163 lab=lead_p2}
+
+C {sg13g2_pr/cap_cmim.sym} 900 -500 0 0 {name=Cfn model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {lab_pin.sym} 900 -530 0 1 {name=l164 lab=lead_n1}
+C {lab_pin.sym} 900 -470 0 1 {name=l165 lab=lead_n2}
+T {About 0.15 pF between the sources of a
+1 uA pair puts its corner near 10 MHz.} 760 -440 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} -100 -150 0 0 {name=M1 l=0.5u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -80 -180 0 1 {name=l9 lab=tail_p}
@@ -53,8 +127,7 @@ C {lab_pin.sym} 520 -180 0 1 {name=l21 lab=tail_n}
 C {lab_pin.sym} 480 -150 0 0 {name=l22 lab=vcm}
 C {lab_pin.sym} 520 -120 0 1 {name=l23 lab=vctlb}
 C {lab_pin.sym} 520 -150 0 1 {name=l24 lab=vdd}
-T {M1 to M4 run at 3 uA in weak to moderate inversion
-(gm 47 to 65 uS over the corners). The wells sit at vdd,
+T {M1 to M4 run at 2 uA in weak to moderate inversion. The wells sit at vdd,
 so body effect raises VSG and the drains keep 0.13 V
 of VSD with vctl at 0.67 V (ss_hot, code 10).
 6 um x 0.5 um keeps the drain load on vctl small.} 600 -200 0 0 0.2 0.2 {}
@@ -77,16 +150,17 @@ and the level follows the NMOS corners. Gates on
 sense_cm make them diodes for common mode only.
 At 7.9 um2 the inner common-mode loop keeps 65 degrees.} -240 230 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/rppd.sym} 300 50 0 0 {name=Ra w=0.5u l=250u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 50 0 0 {name=Ra w=0.5u l=340u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 300 20 0 1 {name=l33 lab=vctl}
 C {lab_pin.sym} 300 80 0 1 {name=l34 lab=sense_cm}
 
-C {sg13g2_pr/rppd.sym} 400 50 0 0 {name=Rb w=0.5u l=250u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 50 0 0 {name=Rb w=0.5u l=340u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 20 0 1 {name=l35 lab=vctlb}
 C {lab_pin.sym} 400 80 0 1 {name=l36 lab=sense_cm}
-T {About 130 kOhm each. They set the DC gain
-from output common mode to vctl - vctlb at 7 to 11.
-No DC current flows in them, so they add no offset.} 250 230 0 0 0.2 0.2 {}
+T {About 175 kOhm each. They set the DC gain
+from output common mode to vctl - vctlb at 7 to 11
+with the main pairs at 2 uA. No DC current flows
+in them, so they add no offset.} 250 230 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/rppd.sym} 600 50 0 0 {name=R2a w=0.5u l=110u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 20 0 1 {name=l37 lab=vctl}
