@@ -40,25 +40,25 @@ their currents, so the DC gain follows gm of the main pairs over the corners
 as before. Resistor degeneration of the main pairs gave the same lead, but its
 DC gain stopped tracking gm and fell 16 % at ss_cold.} -440 -720 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} -100 -550 0 0 {name=Mfp1 l=4u w=3.85u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 -550 0 0 {name=Mfp1 l=8u w=7.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -80 -580 0 1 {name=l130 lab=vdd}
 C {lab_pin.sym} -120 -550 0 0 {name=l131 lab=vbp}
 C {lab_pin.sym} -80 -520 0 1 {name=l132 lab=lead_p1}
 C {lab_pin.sym} -80 -550 0 1 {name=l133 lab=vdd}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -550 0 0 {name=Mfp2 l=4u w=3.85u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -550 0 0 {name=Mfp2 l=8u w=7.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -580 0 1 {name=l134 lab=vdd}
 C {lab_pin.sym} 80 -550 0 0 {name=l135 lab=vbp}
 C {lab_pin.sym} 120 -520 0 1 {name=l136 lab=lead_p2}
 C {lab_pin.sym} 120 -550 0 1 {name=l137 lab=vdd}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -550 0 0 {name=Mfn1 l=4u w=3.85u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -550 0 0 {name=Mfn1 l=8u w=7.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -580 0 1 {name=l138 lab=vdd}
 C {lab_pin.sym} 280 -550 0 0 {name=l139 lab=vbp}
 C {lab_pin.sym} 320 -520 0 1 {name=l140 lab=lead_n1}
 C {lab_pin.sym} 320 -550 0 1 {name=l141 lab=vdd}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -550 0 0 {name=Mfn2 l=4u w=3.85u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -550 0 0 {name=Mfn2 l=8u w=7.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -580 0 1 {name=l142 lab=vdd}
 C {lab_pin.sym} 480 -550 0 0 {name=l143 lab=vbp}
 C {lab_pin.sym} 520 -520 0 1 {name=l144 lab=lead_n2}
@@ -66,8 +66,9 @@ C {lab_pin.sym} 520 -550 0 1 {name=l145 lab=vdd}
 T {Half a unit each, 1.02 uA, so the cell draws
 what it drew with 6 uA tails. A mismatch between
 the two tails of a lead pair reaches vctl - vctlb
-as offset, so they are 4u long rather than half
-of a 2u finger.} 560 -580 0 0 0.2 0.2 {}
+as offset. At 3.85u x 4u they raised the spread
+of the output common mode under mismatch by about
+15 %, so they are drawn at four times that area.} 560 -580 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} -100 -450 0 0 {name=M5 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -80 -480 0 1 {name=l146 lab=lead_p1}
