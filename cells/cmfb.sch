@@ -66,9 +66,9 @@ C {lab_pin.sym} 520 -550 0 1 {name=l145 lab=vdd}
 T {Half a unit each, 1.02 uA, so the cell draws
 what it drew with 6 uA tails. A mismatch between
 the two tails of a lead pair reaches vctl - vctlb
-as offset. At 3.85u x 4u they raised the spread
-of the output common mode under mismatch by about
-15 %, so they are drawn at four times that area.} 560 -580 0 0 0.2 0.2 {}
+as offset, so they are long and wide. Drawn at a
+quarter of this area they gave within 0.05 mV the
+same common-mode error under mismatch.} 560 -580 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} -100 -450 0 0 {name=M5 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -80 -480 0 1 {name=l146 lab=lead_p1}
