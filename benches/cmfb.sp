@@ -10,21 +10,13 @@ xdut vdd 0 inp inn outp outn iref fine0 fine1 fine2 fine3 en0 en1 en2 en3 en4 en
 * start the operating point with the filter nodes near vcm
 .nodeset v(outp)=0.35 v(outn)=0.35 v(v1p)=0.35 v(v1n)=0.35
 
-* loop breaks, closed at DC, each shorted while the other loop is measured
-l1p v1p s1p 1g
-l1n v1n s1n 1g
-r1p v1p s1p 1e12
-r1n v1n s1n 1e12
-l2p outp s2p 1g
-l2n outn s2n 1g
-r2p outp s2p 1e12
-r2n outn s2n 1e12
-vtest1 t1 0 dc 0 ac 1
-vtest2 t2 0 dc 0 ac 0
-ct1p t1 s1p 1
-ct1n t1 s1n 1
-ct2p t2 s2p 1
-ct2n t2 s2n 1
+* loop breaks: a common-mode source in series with each sense, so every loop stays
+* closed at DC and the operating point is the filter's own. The sense inputs are
+* gates, so the ratio of the node to the sense voltage is the loop gain.
+vi1p s1p v1p dc 0 ac 0
+vi1n s1n v1n dc 0 ac 0
+vi2p s2p outp dc 0 ac 0
+vi2n s2n outn dc 0 ac 0
 
 * supply, reference and code pins
 .include benches/pins.spice
@@ -107,14 +99,12 @@ foreach code 10 5 0
     echo "cm2_error_c{$code}_f{$fine}_mv = $&cm2_mv"
 
     * loop at v1, v2 loop closed
-    alter r1p resistance = 1e12
-    alter r1n resistance = 1e12
-    alter r2p resistance = 1e-3
-    alter r2n resistance = 1e-3
-    alter vtest1 acmag = 1
-    alter vtest2 acmag = 0
+    alter vi1p acmag = 1
+    alter vi1n acmag = 1
+    alter vi2p acmag = 0
+    alter vi2n acmag = 0
     ac dec 20 10 1g
-    let loop = -(v(v1p) + v(v1n)) / 2
+    let loop = -(v(v1p) + v(v1n)) / (v(s1p) + v(s1n))
     meas ac ugf when vdb(loop)=0 fall=1
     meas ac phase find vp(loop) at=ugf
     let pm = 180 + phase * 180 / 3.14159265
@@ -129,14 +119,12 @@ foreach code 10 5 0
     end
 
     * loop at v2, v1 loop closed
-    alter r1p resistance = 1e-3
-    alter r1n resistance = 1e-3
-    alter r2p resistance = 1e12
-    alter r2n resistance = 1e12
-    alter vtest1 acmag = 0
-    alter vtest2 acmag = 1
+    alter vi1p acmag = 0
+    alter vi1n acmag = 0
+    alter vi2p acmag = 1
+    alter vi2n acmag = 1
     ac dec 20 10 1g
-    let loop = -(v(outp) + v(outn)) / 2
+    let loop = -(v(outp) + v(outn)) / (v(s2p) + v(s2n))
     meas ac ugf when vdb(loop)=0 fall=1
     meas ac phase find vp(loop) at=ugf
     let pm = 180 + phase * 180 / 3.14159265

@@ -14,8 +14,10 @@ golden-ratio mirror array before they reach the outputs. The array's six weights
 5, 8, 21, 55, 144 and 377 unit fingers (1, x, x^3, x^5, x^7 and x^9 with x = 1.618)
 form the diode side against a one-unit output device, so each coarse code divides
 gm, and the cutoff, by x^n. A 4-bit current DAC sets the pair's tail current within
-a band (the fine code), and a series ``rppd`` segment of each plate, switched by the
-same bits, places a zero on each OTA's mirror pole. One continuous-time common-mode
+a band (the fine code). Each plate returns to vss through an NMOS in triode, whose
+gate comes from a replica of the code-10 diode, so the zero that it places on each
+OTA's mirror pole follows that pole over the fine code, process and temperature.
+One continuous-time common-mode
 loop holds each filter node at ``vcm``. The tuning register ``tune_ctrl`` loads the
 two codes and drives the code pins.
 
@@ -470,8 +472,8 @@ The integrated differential output noise from 1 kHz to 2 fc at code 10, fine 15,
 tt is 234 uV rms (``noise`` bench, ``.noise`` on the extracted array), which misses
 the specification's 150 uV. The dynamic range for a 100 mVpp differential output is
 43.6 dB. The input pairs alone give about 115 uV, and the mirror chain more than
-twice their noise power. The plates' ``rppd`` resistors appear in ``.noise`` at
-under 1 % of the total.
+twice their noise power. The plates' triode returns appear in ``.noise`` with the
+plates.
 
 .. image:: figures/noise.png
 
@@ -604,7 +606,8 @@ reaches the outputs directly while the other half passes the PMOS mirror's pole
 ``fq`` as well. Each output side adds its conductance ``go`` and capacitance
 ``co``, each input side its capacitance ``ci``. A common-mode hold stands in for
 the common-mode loop. The model filter puts four such OTAs on the same plates,
-series resistors and loads as the transistor filter, with the measured sense load
+triode returns (with the filter's own DAC and replica for their gate line) and loads
+as the transistor filter, with the measured sense load
 of each common-mode loop on its node.
 
 The ``model`` bench of the sign-off run takes every parameter from block benches at

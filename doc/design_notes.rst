@@ -946,3 +946,91 @@ The fine steps of the top band now follow the DAC alone. The first step adds 23 
 the tail current, and the cutoff rises by 13.7 % at tt and 14.9 % at ss_hot, where the
 old segments had held it to 11.45 % at worst. The row ``fine_step_top`` stays on the
 pending list with these figures.
+
+Common-mode lead in the amplifiers
+----------------------------------
+
+The plates' series resistors gave the code-10 common-mode loops 14 to 21 degrees of
+lead, and those loops kept only 54 to 56 degrees. Each common-mode amplifier now
+carries its own lead: a second pair copies each sense pair (2/0.5 um), each runs at
+1.02 uA on its own tail (7.7/8 um), and a 0.15 pF ``cap_cmim`` joins the two tails
+of a pair. Above about 10 MHz the tails are joined and the pairs add about 45 % to
+the amplifier's transconductance, which puts a loop zero near 7 MHz. At DC the tails
+fix their currents, so the DC gain still follows gm over the corners. The main tails
+fell to 4 uA so that each cell draws the 12 uA it drew before, and the load
+resistors grew to 340 um (about 175 kOhm) to hold the DC gain. The lag networks are
+unchanged.
+
+The cells were fitted with the plates' resistors at 1.0, 0.5 and 0.3 times their
+former values, so that the margin no longer rests on them. The table gives the least
+margin of either row at each corner (``cmfb`` bench, ``signoff sim``, extracted array
+before the drain switches, other cells schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 1.0, before (deg)
+     - 1.0, after (deg)
+     - 0.3, before (deg)
+     - 0.3, after (deg)
+   * - tt
+     - 55.0
+     - 53.1
+     - 48.7
+     - 52.0
+   * - ss_cold
+     - 55.0
+     - 52.7
+     - 49.9
+     - 51.4
+   * - ff_hot
+     - 55.3
+     - 54.2
+     - 47.4
+     - 51.6
+   * - ss_hot
+     - 63.6
+     - 63.6
+     - 59.1
+     - 63.2
+   * - ff_cold
+     - 58.6
+     - 60.2
+     - 47.4
+     - 51.0
+
+Failures on the way, with cause and fix:
+
+1. A capacitor from each tail to ``vctlb`` (0.35 pF) loaded ``vctlb`` more than it
+   fed forward, and the worst margin fell to 45.4 degrees at tt with the plates at
+   0.3.
+2. Resistor degeneration of split main tails (60 um ``rppd`` with a 15 um
+   ``cap_cmim``, 490 um loads) gave 52.3 to 57 degrees, but the DC gain no longer
+   followed gm (10.29 against 12.26 at ss_cold), and the trim error at ss_cold rose
+   to 5.64 mV.
+3. The same with 650 um loads restored the cold gain, but the gain at ff_hot rose to
+   12.1 against 9.83 and the margin fell to 47.2 degrees.
+4. The lead pairs with 440 um loads came out 21 to 23 % high in DC gain, with 47.1
+   and 48.5 degrees. 340 um loads fixed it.
+
+Operating point without the plate resistors
+-------------------------------------------
+
+With the triode returns the operating point of the whole filter no longer converged
+at ss_cold for codes 0 to 8: gmin and source stepping failed and ngspice fell back to
+a transient operating point. Tying the plates' bottom plates to vss gave the same
+failure, while the former plates converged, so the filter nodes had taken their
+conditioning from the ``rppd`` model's path to its body terminal. A 1 GOhm shunt on
+every node, a ``.nodeset`` of the trim lines and ``vz``, and more iterations each left
+some codes failing. The transient that ngspice then runs for the operating point
+lasted 10 us by default, which left the code-0 common mode at v2 14 mV to 44 mV off
+at ss_cold. The sign-off configuration now gives it 200 us (``optran`` in its
+``.spiceinit`` lines), and the error fell to 1.4 mV. In the ``cmfb`` bench, however, each loop was
+broken by a 1 GH inductor and driven through 1 F, which hold the sense nodes during
+the transient, so that run left the common mode 300 mV off at code 5 and its margin
+unmeasured. The bench now injects a common-mode source in series with each sense,
+so every loop is closed at DC and the operating point is the filter's own. The sense
+inputs are gates, so the ratio of the node to the sense voltage is the loop gain,
+with the sense load now on the node as it is in the filter. At tt the two methods
+agree within 0.3 degrees (56.37 and 52.73 degrees against 56.10 and 52.53).

@@ -347,3 +347,202 @@ five. Each case below names the run or row that covers it now.
        (listed in the design notes).
      - ``make crossings`` (table in the design notes), and row
        ``cmfb_middle_codes`` at codes 0, 5 and 10 by fine 0, 8 and 15.
+
+Review of the drawn array
+-------------------------
+
+The extracted array of the first drawn cut was read from a clean-clone ``signoff
+run``, its extracted netlist and its ``ac`` sweeps at every code and corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R16
+     - Every weight's drain sits on ``d1``, so at code 10 the node carries 474 fF
+       of wiring and 305 um2 of off-weight drain junction. The code-10 pole falls
+       from 53.5 MHz (schematic) to 32 MHz at tt and 27 MHz at ff_hot. Peaking
+       1.87 dB, HD3 -38.2 dBc at ff_cold, fine 0, the step from code 9 to 10
+       9.05 %.
+     - high
+     - NMOS drain switches on x^5, x^7 and x^9, at a hub beside the output devices
+       of each half. The pole is 68.6 MHz at tt and 57.5 MHz at ff_hot. A
+       transmission-gate switch on every weight was rejected, because at code 10,
+       ss_cold both halves would be weak with ``d1`` near 0.45 V.
+     - Rows ``butterworth``, ``hd3`` and ``coarse_step``, and ``pole_mhz`` of the
+       ``array`` bench.
+   * - R17
+     - ``channel_select`` rests on the low pole's extra roll-off, and with the pole
+       near 70 MHz and the same plates it falls to about 21 dB. The plates' lead
+       also carries 14 to 21 degrees of the code-10 common-mode loops.
+     - high
+     - The plate resistors became triode returns that follow the pole (design
+       notes, plate zero over the corners), and the common-mode lead moved into
+       ``cmfb`` and ``cmfb_v1``.
+     - Rows ``channel_select``, ``cmfb_stability``, ``cmfb_middle_codes`` and
+       ``rejection_every_code``.
+   * - R18
+     - A cascode between the array drains and ``d1`` makes the diode node a
+       resonant pair (Q about 1.1 near 71 MHz) unless its gm is three times the
+       weight's, and at codes 0 to 5, fine 0, ``d1`` at about 0.11 V leaves no bias
+       window.
+     - medium
+     - Considered and not taken, in favour of R16.
+     - This record.
+   * - R19
+     - At fine 15 the pole Q is near 0.6 at ss_hot, code 0, and at ss_cold, codes
+       0 to 5, with 20.7 dB to 21.8 dB at 4 fc. The channel-select row runs only at
+       the top code at tt, so nothing caught it.
+     - high
+     - The weak-inversion sinks' output conductance was found to be the cause.
+       C1/C2 is now 0.61, and codes 0 to 7 keep at least 22.64 dB at every corner.
+     - Row ``rejection_every_code`` on the ``ac`` bench, and the pole Q that the
+       bench prints for every code.
+
+Findings on the third changes
+-----------------------------
+
+The capacitor ratio, the drain switches and the move of the common-mode lead were
+reviewed by a reviewer who had only the specification, the plan and the list of
+changes, by first-order analysis without simulation. The fourth column gives what
+the design then showed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Result
+     - Covered by
+   * - F1
+     - At C1/C2 of 0.61 the top codes peak at the fast corners unless each plate's
+       zero sits near the pole there, and the two plates' resistors, copied at 1:2,
+       would put the v2 zero 21 % off.
+     - high
+     - Confirmed. No passive resistor met ff_hot and ss_cold together. The plates
+       now return through triodes that follow the pole, with equal R C on both
+       plates. Peaking is at most 0.355 dB (ff_cold).
+     - Row ``butterworth``, and the pole Q of codes 8 to 10 in the ``ac`` bench.
+   * - F2
+     - No single capacitor ratio fits both ends: 22 dB at the low codes needs 0.58
+       or more, and a Q of 0.75 or less at code 10 needs 0.56 or less.
+     - high
+     - Confirmed at the top codes. At 0.61 codes 0 to 7 keep 22.64 dB or more, and
+       the top codes rest on the plate zero, which over-compensates the slow
+       corners (19.96 dB at ss_cold, code 10, fine 15). Pending.
+     - Row ``rejection_every_code``.
+   * - F3
+     - The higher Q lifts the bottom cutoff above 100 kHz at ff_cold.
+     - high
+     - Confirmed in part: 96.9 kHz at ff_cold, inside the limit by 3 %.
+     - Row ``cutoff_low`` at ff_cold.
+   * - F4
+     - The new capacitors add 7 to 8 % of output noise at the top code.
+     - medium
+     - Not seen: 231.4 uV at tt against 234 uV before (``noise`` bench).
+     - Row ``noise`` (out of reach, pending).
+   * - F5
+     - The drain switches should be sized at ss_hot, where mobility is lowest.
+     - medium
+     - Not seen: the drops at ss_hot are 10.5 mV to 11.9 mV against 18.7 mV to
+       19.1 mV at ss_cold, because ``d1`` sits lower there.
+     - The sizing in the design notes, and row ``coarse_step``.
+   * - F6
+     - The switch loss lands on the step from code 5 to 6.
+     - medium
+     - Not seen against the limit: the worst step in 30 samples at tt is 4.86 %
+       (``steps`` bench, extracted array), against 9.05 % before.
+     - Rows ``coarse_step`` and ``array_step``.
+   * - F7
+     - Halving the plate resistors leaves the code-10 common-mode loops 43 to 49
+       degrees.
+     - medium
+     - The lead moved into ``cmfb`` and ``cmfb_v1`` (design notes). CMFB_RESULT
+     - Rows ``cmfb_stability`` and ``cmfb_middle_codes``.
+   * - F8
+     - The model needs the output conductance of each code.
+     - medium
+     - Already measured per code at fine 0, 8 and 15. The model agrees within
+       0.82 % at tt (``model`` bench).
+     - Row ``model_agreement``.
+   * - F9
+     - The bottom gain keeps only 0.07 dB of margin at ss_hot.
+     - low
+     - Seen: -0.421 dB at ss_hot, code 0, fine 15.
+     - Row ``gain_bottom`` at every corner.
+   * - F10
+     - The reset code (coarse 5) has its only diode weight behind a drain switch,
+       and the ``startup`` bench runs codes 0 and 10 only.
+     - low
+     - Not seen: a copy of the ``startup`` deck at code 5, fine 8, ss_cold,
+       1.08 V settled within 20 mV of ``vcm`` in 10.2 us.
+     - This record. The ``startup`` bench keeps codes 0 and 10.
+
+Findings on the triode return
+-----------------------------
+
+The triode return of the plates was reviewed the same way before it was taken.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Result
+     - Covered by
+   * - Z1
+     - The triode follows the diode's gm but not its capacitance, which changes by
+       1.6 between ff_hot and ss_cold, so no finger count meets 0.4 dB of peaking
+       and 22 dB at 4 fc together.
+     - high
+     - Confirmed. 17 fingers on each C1 plate keep the peaking at 0.355 dB, and the
+       attenuation at 4 fc is 19.96 dB at ss_cold, code 10. Pending.
+     - Rows ``butterworth`` and ``rejection_every_code``.
+   * - Z2
+     - Part of the code-10 excess phase comes from poles that do not scale with the
+       NMOS diode (the PMOS mirror, the output devices).
+     - medium
+     - Not measured apart. The fit over the corners includes them.
+     - The ``ac`` bench at every corner.
+   * - Z3
+     - Fine 0 at ss_cold, fine 0 on the fast corners, codes 8 and 9 and the
+       crossings had not been run.
+     - medium
+     - Run. Code 10, fine 0 gives 20.3 dB at 4 fc at ss_cold, and fine 0 peaks
+       0.16 dB to 0.17 dB at the fast corners. CROSSINGS_RESULT
+     - The ``ac`` bench, and ``make crossings``.
+   * - Z4
+     - The replica finger's mismatch and its PMOS's drain voltage move the zero by
+       a few percent.
+     - low
+     - The replica is a netlist device and takes its own mismatch draw in every
+       sample. The worst coarse step in 30 samples at tt is 4.86 %.
+     - Row ``coarse_step`` under 30 samples.
+   * - Z5
+     - The model still used the ``rppd`` plates.
+     - medium
+     - Fixed: the model fixture carries the filter's DAC and replica, and the model
+       agrees within 0.82 % at tt.
+     - Row ``model_agreement``.
+   * - Z6
+     - On large slews a C1 triode saturates and the plate comes loose, and at 4 fc
+       the triode sees most of the node swing.
+     - medium
+     - Start-up settles in 32.9 us at ff_cold and 24.9 us at ss_cold, and HD3 at
+       ff_cold, fine 0 is -41.7 dBc.
+     - Rows ``startup``, ``startup_supply_ends`` and ``hd3``.
+   * - Z7
+     - The plate resistance, and with it the common-mode lead, changes 2 to 3.5
+       times over the fine code.
+     - low
+     - The common-mode amplifiers now carry their own lead. CMFB_RESULT
+     - Row ``cmfb_middle_codes`` at fine 0, 8 and 15.

@@ -15,7 +15,7 @@ code).
           | fine_dac  ->  vtail|----->| tails of gm1..gm4
           | bias  ->  vcm, vbp |      +------+
           +--------------------+
-                                   C1 + rppd          C2 + rppd
+                                 C1 + triode        C2 + triode
                                        |                  |
  inp,inn --->[gm1]--->(+)------- v1p,v1n ----->[gm2]--- outp,outn ---> out
                        ^  ^          |                    |
@@ -26,8 +26,9 @@ code).
 
 Each OTA (`netlist/ota.spice`) is an `ota_core` (PMOS input pair, 38-finger tail
 from `vtail`) on a `mirror_array` that divides each pair drain current by the
-golden ratio per coarse step. Each integrating plate is a kit `cap_cmim` behind a
-kit `rppd` cut into four segments switched by the fine bits. The mirror array is
+golden ratio per coarse step. Each integrating plate is a kit `cap_cmim` returned to
+vss through an NMOS in triode, whose gate comes from a replica of the code-10 diode
+of the mirror array, so the plate zero follows the mirror pole. The mirror array is
 drawn common-centroid in Magic (`layout/mirror_array.tcl`), and every filter bench
 simulates its extracted netlist.
 
@@ -84,15 +85,19 @@ runs.
 
 Rows with a negative margin stand on the pending list (`signoff/pending`) with
 their reasons, best figures and recorded attempts, and a CI run ends in `SIGNOFF
-OPEN`. The plate resistors are sized for the drawn array's mirror pole, so the
-schematic, whose pole sits higher, is over-compensated, and its top cutoff and
-channel select miss there. Sign-off judges the extracted array. The drawn array puts
-about 470 fF of wiring on each diode node, which lowers the code-10 mirror pole from
-54 MHz to 31 MHz at tt, and the peaking at ff_hot, HD3 at ff_cold, fine 0 and the 9
-to 10 coarse step follow from it. The design notes give the analysis and the
-attempts. The mirror array's own configuration (`signoff/mirror_array.toml`) ends in
-`SIGNOFF PASS`: zero DRC errors, an LVS match, the array's coarse steps within 5.9 %
-under 30 mismatch samples, and its planted layout fault caught.
+OPEN`. Each plate returns to vss through an NMOS in triode biased from a replica of
+the code-10 diode, so the plate zero follows the mirror pole over the fine code,
+process and temperature. It is sized for the drawn array, whose code-10 pole sits at
+69 MHz at tt, so the schematic, whose pole sits near 112 MHz, is over-compensated
+and its channel select misses there (18.6 dB at tt). Sign-off judges the extracted
+array. The drain switches on the large weights took the off weights' wiring and
+junctions off the diode nodes, which raised that pole from 31 MHz. The zero follows
+the diode's gm but not its capacitance, which changes by 1.6 between ff_hot and
+ss_cold, so the top codes are over-compensated at the slow corners and their
+attenuation at 4 fc is on the pending list. The design notes give the analysis and
+the attempts. The mirror array's own configuration (`signoff/mirror_array.toml`)
+ends in `SIGNOFF PASS`: zero DRC errors, an LVS match, the array's coarse steps
+within ARRAY_STEP under 30 mismatch samples, and its planted layout fault caught.
 
 In the same CI run, the Verilog-A model agrees with the transistors (extracted
 array) within 0.96 % at every coarse code at fine 8, tt (`model` bench). The tuning
