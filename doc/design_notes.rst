@@ -522,28 +522,31 @@ Crossing corners
 
 ``make crossings`` runs the ``ota``, ``cmfb``, ``startup`` and ``ac`` benches of
 the filter and the ``array`` bench of the drawn array at four corners beyond the
-locked five (extracted array, every other cell schematic). Its last run gave:
+locked five (extracted array, every other cell schematic). Its last run, on the
+drain-switched array with the plates on triode returns, gave the table below. It ran
+before the operating-point transient was lengthened to 200 us, with the
+``cmfb`` bench's series loop breaks.
 
 ===========  =======  ====  ==========  ========  =======================================
 Corner       Process  vdd   Temp (C)    Passives  Rows missed (figure)
 ===========  =======  ====  ==========  ========  =======================================
-ss_cold_hv   ss       1.32  -40         wcs       none
-ff_hot_lv    ff       1.08  85          bcs       ``butterworth`` (0.68 dB),
-                                                  ``fine_step_top`` (10.7 %),
-                                                  array step error 8.5 % (code 0 to 1)
-ss_hot_bcs   ss       1.08  85          bcs       ``fine_step_top`` (11.4 %)
-ff_cold_wcs  ff       1.32  -40         wcs       none
+ss_cold_hv   ss       1.32  -40         wcs       ``fine_step_top`` (14.1 %),
+                                                  ``rejection_every_code`` (20.1 dB)
+ff_hot_lv    ff       1.08  85          bcs       ``fine_step_top`` (13.2 %)
+ss_hot_bcs   ss       1.08  85          bcs       ``fine_step_top`` (14.8 %)
+ff_cold_wcs  ff       1.32  -40         wcs       ``fine_step_top`` (12.4 %),
+                                                  ``rejection_every_code`` (21.2 dB)
 ===========  =======  ====  ==========  ========  =======================================
 
-The least margins elsewhere were ``cmfb_middle_codes`` at 45.3 degrees
-(ff_cold_wcs), ``gain_bottom`` at -0.45 dB (ss_hot_bcs), ``butterworth`` at
-0.45 dB (ss_hot_bcs), the bottom cutoff at 70.9 kHz and the top cutoff at
-12.8 MHz. Start-up stayed within 39 us at both supply ends. The peaking at
-ff_hot_lv is the locked ff_hot case at the low supply, and the fine steps are the
-DAC's first step, both on the pending list. The array's 8.5 % at ff_hot_lv is the
-code 0 to 1 step, where the off weights' leakage at 85 C is largest; the schematic
-gives the same figure at ff_hot, and the row ``array_step`` takes tt only, so the
-case is listed here rather than held by a row.
+Both rows that missed stand on the pending list for the locked corners. The least
+margins elsewhere were ``cmfb_middle_codes`` at 50.9 degrees (ff_hot_lv),
+``gain_bottom`` at -0.42 dB (ss_hot_bcs), ``butterworth`` at 0.25 dB (ff_hot_lv),
+the bottom cutoff at 80.1 kHz (ff_cold_wcs) and the top cutoff at 13.1 MHz
+(ss_hot_bcs). Start-up stayed within 36 us at both supply ends. The array alone
+kept its code-10 pole at 57.9 MHz or more, and its largest step error is 7.6 % at
+ff_hot_lv, the code 0 to 1 step, where the off weights' leakage at 85 C is largest.
+The row ``array_step`` takes tt only, so the case is listed here rather than held by
+a row.
 
 
 Feed stack

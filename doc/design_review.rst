@@ -518,7 +518,8 @@ The triode return of the plates was reviewed the same way before it was taken.
        crossings had not been run.
      - medium
      - Run. Code 10, fine 0 gives 20.3 dB at 4 fc at ss_cold, and fine 0 peaks
-       0.16 dB to 0.17 dB at the fast corners. CROSSINGS_RESULT
+       0.16 dB to 0.17 dB at the fast corners. At the four crossings only
+       ``fine_step_top`` and ``rejection_every_code`` miss, both pending.
      - The ``ac`` bench, and ``make crossings``.
    * - Z4
      - The replica finger's mismatch and its PMOS's drain voltage move the zero by
