@@ -289,67 +289,67 @@ best figures (see "Unmet rows" below).
      - status
    * - ``cutoff_low``
      - <= 100 kHz
-     - 86.39 kHz
+     - 96.89 kHz
      - ff_cold
      - met
    * - ``cutoff_high``
      - >= 10 MHz
-     - 10.99 MHz
+     - 10.24 MHz
      - ss_hot
      - met
    * - ``band_overlap``
      - >= 5 %
-     - 18.73 %
+     - 28.22 %
      - ff_cold
      - met
    * - ``coarse_step``
      - <= 8 %
-     - 9.05 %
-     - tt sample 24
-     - unmet, pending
+     - 4.87 %
+     - tt sample 15
+     - met
    * - ``gain_top``
      - -0.5 to 0.5 dB
-     - 0.4647 dB
+     - 0.4018 dB
      - ff_hot
      - met
    * - ``gain_bottom``
      - -0.5 to 0.5 dB
-     - -0.4549 dB
+     - -0.421 dB
      - ss_hot
      - met
    * - ``butterworth``
      - <= 0.5 dB
-     - 1.868 dB
-     - ff_hot
-     - unmet, pending
+     - 0.3572 dB
+     - ff_cold
+     - met
    * - ``channel_select``
      - >= 22 dB
-     - 26.66 dB
+     - 24.95 dB
      - tt
      - met
    * - ``hd3``
      - <= -40 dBc
-     - -38.2 dBc
+     - -41.74 dBc
      - ff_cold fine=0
-     - unmet, pending
+     - met
    * - ``hd3_stretch``
      - <= -46 dBc
-     - -38.2 dBc
+     - -41.74 dBc
      - ff_cold fine=0
      - stretch, unmet
    * - ``noise``
      - <= 150 uV
-     - 234 uV
+     - 231.4 uV
      - tt
      - unmet, pending
    * - ``dynamic_range``
      - >= 50 dB
-     - 43.58 dB
+     - 43.68 dB
      - tt
      - stretch, unmet
    * - ``power``
      - <= 1.2 mW
-     - 1.127 mW
+     - 1.136 mW
      - tt
      - met
    * - ``fine_span``
@@ -359,17 +359,17 @@ best figures (see "Unmet rows" below).
      - met
    * - ``cmfb_stability``
      - >= 45 deg
-     - 54.14 deg
-     - ff_hot
+     - 52.47 deg
+     - ff_cold
      - met
    * - ``startup``
      - <= 100 us
-     - 35.89 us
+     - 32.91 us
      - ff_cold
      - met
    * - ``model_agreement``
      - <= 3 %
-     - 0.9646 %
+     - 0.7997 %
      - tt
      - met
    * - ``logic_bench``
@@ -394,62 +394,67 @@ best figures (see "Unmet rows" below).
      - met
    * - ``coarse_step_fine_edges``
      - <= 8 %
-     - 4.831 %
-     - ss_hot
+     - 5.219 %
+     - ff_hot
      - met
    * - ``coarse_step_fine_top``
      - <= 8 %
-     - 5.888 %
-     - ss_hot
+     - 4.236 %
+     - ff_hot
      - met
    * - ``fine_step_top``
      - <= 10 %
-     - 11.45 %
-     - ff_hot
+     - 14.85 %
+     - ss_hot
      - unmet, pending
    * - ``fine_monotonic_top``
      - >= 0 %
-     - 2.698 %
-     - ff_cold
+     - 2.249 %
+     - ss_cold
      - met
+   * - ``rejection_every_code``
+     - >= 22 dB
+     - 19.97 dB
+     - ss_cold
+     - unmet, pending
    * - ``trim_common_mode``
      - <= 20 mV
-     - 38.03 mV
-     - ff_cold sample 27
+     - 27.39 mV
+     - ff_cold sample 19
      - unmet, pending
    * - ``trim_margin``
      - >= 100 mV
-     - 280.8 mV
-     - ff_cold sample 27
+     - 332.6 mV
+     - ff_cold sample 19
      - met
    * - ``trim_margin_typical``
      - >= 100 mV
-     - 535.7 mV
-     - tt sample 27
+     - 538.2 mV
+     - tt sample 19
      - met
    * - ``gain_spread_top``
      - -0.5 to 0.5 dB
-     - 0.4561 dB
+     - 0.4935 dB
      - tt, 3sigma of 30 samples
      - met
    * - ``gain_spread_bottom``
      - -0.5 to 0.5 dB
-     - 0.8699 dB
+     - 0.9784 dB
      - tt, 3sigma of 30 samples
      - unmet, pending
    * - ``startup_supply_ends``
      - <= 100 us
-     - 36.95 us
+     - 34 us
      - ss_cold vdd=1.32
      - met
    * - ``cmfb_middle_codes``
      - >= 45 deg
-     - 54.08 deg
-     - ff_hot
+     - 51.93 deg
+     - ss_cold
      - met
    * - ``channel_select_with_logic``
      - >= 22 dB
-     - 26.65 dB
+     - 24.94 dB
      - tt
      - met
    * - ``logic_pins``
@@ -459,7 +464,7 @@ best figures (see "Unmet rows" below).
      - met
    * - ``model_ratio_step``
      - <= 8 %
-     - 3.297 %
+     - 3.528 %
      - tt
      - met
 
@@ -469,9 +474,9 @@ Noise
 ~~~~~
 
 The integrated differential output noise from 1 kHz to 2 fc at code 10, fine 15,
-tt is 234 uV rms (``noise`` bench, ``.noise`` on the extracted array), which misses
+tt is 231.4 uV rms (``noise`` bench, ``.noise`` on the extracted array), which misses
 the specification's 150 uV. The dynamic range for a 100 mVpp differential output is
-43.6 dB. The input pairs alone give about 115 uV, and the mirror chain more than
+43.7 dB. The input pairs alone give about 115 uV, and the mirror chain more than
 twice their noise power. The plates' triode returns appear in ``.noise`` with the
 plates.
 
@@ -492,20 +497,20 @@ sign-off run (transient on the extracted array, HD3 from the FFT):
      - fine 0
      - fine 15
    * - tt
-     - -41.4 dBc at 100 mVpp
-     - -54.3 dBc at 100 mVpp
+     - -44.9 dBc at 100 mVpp
+     - -56.7 dBc at 100 mVpp
    * - ss_cold
-     - -40.7 dBc at 100 mVpp
-     - -54.7 dBc at 100 mVpp
+     - -42.5 dBc at 100 mVpp
+     - -55.8 dBc at 100 mVpp
    * - ff_hot
-     - -39.9 dBc at 101 mVpp
-     - -53.7 dBc at 100 mVpp
+     - -45.9 dBc at 100 mVpp
+     - -57.6 dBc at 100 mVpp
    * - ss_hot
-     - -44.1 dBc at 100 mVpp
-     - -55.6 dBc at 100 mVpp
+     - -47.2 dBc at 100 mVpp
+     - -58.3 dBc at 100 mVpp
    * - ff_cold
-     - -38.2 dBc at 101 mVpp
-     - -52.3 dBc at 100 mVpp
+     - -41.7 dBc at 100 mVpp
+     - -54.1 dBc at 100 mVpp
 
 .. end of table hd3
 
@@ -542,13 +547,13 @@ allow 170 us after such an event before you use the lowest band.
 Channel select
 ~~~~~~~~~~~~~~
 
-A tone at fc/4 and an equal blocker at 4 fc at the top code come out 26.7 dB apart
+A tone at fc/4 and an equal blocker at 4 fc at the top code come out 24.9 dB apart
 in a transient of the whole circuit at tt (``main`` bench, extracted array). In the
 ``cosim`` bench the tuning register, co-simulated in Icarus through ``d_cosim``,
 leaves reset at coarse 5 and loads coarse 10, fine 8 while both tones run. The pins
 move from ``001000`` to ``000001`` within 4.6 ns of the load edge, the common mode
 stays within 12.6 mV of ``vcm``, the output envelope settles within 0.14 us, and the
-rejection over the last 8 periods is 26.6 dB (sign-off run, tt).
+rejection over the last 8 periods is 24.9 dB (sign-off run, tt).
 
 Tuning logic
 ------------
@@ -628,22 +633,22 @@ quarter to twice it. At tt, fine 8:
      - go (uS)
      - co (fF)
    * - 0
-     - 2.645
-     - 17.23
-     - 0.3099
-     - 176.5
+     - 2.659
+     - 19.23
+     - 0.3128
+     - 249.5
    * - 5
-     - 26.02
-     - 37.88
-     - 2.839
-     - 177
+     - 26.22
+     - 59.18
+     - 2.883
+     - 247.3
    * - 10
-     - 251.1
-     - 25.14
-     - 16.6
-     - 188.5
+     - 251.3
+     - 49.47
+     - 16.99
+     - 249.5
 
-Input capacitance of each side: 135 fF. Sense load of each common-mode loop on each side of its node: 16.5 fF. The input OTA's gm is 1.068 times the others' at code 10.
+Input capacitance of each side: 135 fF. Sense load of each common-mode loop on each side of its node: 19.4 fF. The input OTA's gm is 1.068 times the others' at code 10.
 
 .. end of table model_parameters
 
@@ -970,24 +975,28 @@ Layout
 
 .. image:: figures/mirror_array_layout.png
 
-One OTA's mirror array is drawn by ``layout/mirror_array.tcl`` in Magic, 160 um by
-233 um (37,344 um2). Both halves share 19 rows of 73 finger slots at a pitch of
-1.56 um, and every weight, sink, standing sink and feed device of each half has its
-centroid at the array's centre, with a dummy finger at each row's end and a
-substrate tie row under every row. The gate and source switches, the pull-downs,
-the cascodes and the enable inverters sit in rows below the array. The layout has
-zero DRC errors and matches the schematic in LVS, and its extraction (capacitance
-only, parallel fingers merged into 97 devices) is what every filter bench
-simulates (``signoff run signoff/mirror_array.toml``). The project's own check
-gives 7.68 um for the farthest N+ from a substrate tie (LU.b allows 20 um) and finds
-no wide line closer to a neighbour than the kit allows (``make kit-rules``).
+One OTA's mirror array is drawn by ``layout/mirror_array.tcl`` in Magic, 176 um by
+229 um (40,398 um2 in the sign-off run). Both halves share 17 rows of 81 finger slots
+at a pitch of 1.56 um, and every weight, sink, standing sink and feed device of each
+half has its centroid at the array's centre, with a dummy finger at each row's end
+and a substrate tie row under every row. The gate and source switches, the
+pull-downs, the cascodes and the enable inverters sit in rows below the array. The
+drains of x^5, x^7 and x^9 reach their diode node through NMOS drain switches at a
+hub at each half's own end of the last source-switch row, so at code 10 their
+junctions and drain tracks are off the diode node. The layout has zero DRC errors
+and matches the schematic in LVS, and its extraction (capacitance only, parallel
+fingers merged into 103 devices) is what every filter bench simulates (``signoff
+run signoff/mirror_array.toml``). The project's own check measures the farthest N+
+from a substrate tie against LU.b (20 um) and the spacing of wide lines
+(``make kit-rules``): 9.35 um for the farthest N+ from a tie, and 0.59 um
+for the least space of wide Metal1 lines (0.22 um allowed).
 
-The array alone keeps its ten coarse steps within 5.9 % of 1.618 in the worst of 30
-mismatch samples at tt, and its code-10 pole is 31 MHz at tt (``array`` bench,
-extracted). Each diode node carries about 470 fF of wiring, which lowers that pole
-from 54 MHz on the schematic, and the rows that this costs are listed under
-"Unmet rows" below. The picture is drawn from the GDS by ``layout/plot_layout.py``
-(``make layout-plot``).
+The array alone keeps its ten coarse steps within 5.65 % of 1.618 in the worst of
+30 mismatch samples at tt, and its code-10 pole is 68.6 MHz at tt and 57.5 MHz at
+ff_hot (``array`` bench, ``signoff sim --samples 0``, extracted), and the steps
+come from the CI sign-off run. Each diode node carries about 250 fF of wiring.
+The picture is drawn from the GDS by ``layout/plot_layout.py`` (``make
+layout-plot``).
 
 Unmet rows
 ----------
@@ -997,28 +1006,33 @@ analysis in the design notes, and stand on the pending list with their best figu
 The worst figures are in the results table above, from the sign-off run on the
 extracted array.
 
-* ``noise``: 234 uV against 150 uV at tt. Meeting it needs about 2.2 times the
-  capacitance and gm, which would take about 2.2 mW against the 1.2 mW limit.
-* ``butterworth``, ``hd3`` and ``coarse_step``: the drawn array's 470 fF of wiring on
-  each diode node lowers the code-10 mirror pole, and the top band peaks by up to
-  1.9 dB at ff_hot, HD3 reaches -38.2 dBc at ff_cold, fine 0, and the step from code 9
-  to 10 grows to 9.05 % in the worst mismatch sample.
-* ``gain_spread_bottom``: 0.87 dB at three sigma at code 0, where the outputs run in
+* ``noise``: 231.4 uV against 150 uV at tt. Meeting it needs about 2.2 times the
+  capacitance and gm, which would take about 2.2 mW against the 1.2 mW limit. The
+  locked row is marked out of reach, but ``signoff`` reads its three attempts as file
+  paths and reports the row as an error, which the pending list records.
+* ``gain_spread_bottom``: 0.98 dB at three sigma at code 0, where the outputs run in
   weak inversion.
-* ``trim_common_mode`` (project): 38.0 mV at ff_cold in the worst sample against
+* ``trim_common_mode`` (project): 27.4 mV at ff_cold in the worst sample against
   20 mV, a cost of the feed stack that the bottom cutoff needs.
-* ``fine_step_top`` (project): the first DAC step adds 11.45 % to the top cutoff at
-  ff_hot against 10 %.
+* ``fine_step_top`` (project): the first DAC step raises the top cutoff by 14.85 % at
+  ss_hot against 10 %.
+* ``rejection_every_code`` (project): 19.97 dB at 4 fc at ss_cold, code 10, fine 15
+  against 22 dB. The plates' triode returns follow the diode's gm but not its
+  capacitance, so the top codes are over-compensated at the slow corners.
 
 The stretch goals are not met and gate nothing: HD3 of -46 dBc is missed at fine 0
-(worst -38.2 dBc, ff_cold), and the dynamic range is 43.6 dB at tt against 50 dB.
+(worst -41.7 dBc, ff_cold), and the dynamic range is 43.7 dB at tt against 50 dB.
 
 Runs
 ----
 
 The tables marked as written by ``doc/plots.py`` and the plots come from the
-sign-off run (its ``build/signoff/neefil``) and the sweep (``build/sweep``) of
-2026-12-25. Run ``python3 doc/plots.py`` after both to write them again. The preset
+sign-off run (its ``build/signoff/neefil``) of 2026-12-25, on the drain-switched
+array with the plates on triode returns. The code-to-cutoff table, the model curve of
+the HD3 plot and the model spectrum come from the sweep (``build/sweep``) of the
+design before those changes, because ``make sweep`` now stops at its own
+transconductance fit check at tt, ff_hot and ss_hot (design notes, model sweep after
+the drain switches). Run ``python3 doc/plots.py`` after both to write them again. The preset
 recovery is from ``make presets`` on the extracted array, recorded in the design
 notes, and the flow's cell count and area are from the reports of the sign-off
 run's ``flow`` bench.

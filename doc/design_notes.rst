@@ -1037,3 +1037,17 @@ so every loop is closed at DC and the operating point is the filter's own. The s
 inputs are gates, so the ratio of the node to the sense voltage is the loop gain,
 with the sense load now on the node as it is in the filter. At tt the two methods
 agree within 0.3 degrees (56.37 and 52.73 degrees against 56.10 and 52.53).
+
+Model sweep after the drain switches
+------------------------------------
+
+``make sweep`` now stops at tt, ff_hot and ss_hot: the transconductance fit of the
+fine sweep at code 10, fine 0 is off by 2.34 % (tt), 2.87 % (ff_hot) and 2.81 %
+(ss_hot) against the bench's own 2 % check, worst at the top of the sweep (44 MHz at
+tt). More starting points gave the same fit, so the model's three poles no longer
+describe the OTA there. At ss_cold and ff_cold the sweep completes (1.49 % and
+1.33 %), and the ``model`` bench of the sign-off run, which fits fine 8, stays within
+0.52 %. The model needs a further term for the drain-switched array before the sweep
+can be rerun, so the datasheet's code-to-cutoff table, the model curve of its HD3
+plot and its model spectrum still come from the sweep of the design before the drain
+switches and the triode returns.

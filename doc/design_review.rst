@@ -464,7 +464,9 @@ the design then showed.
      - Halving the plate resistors leaves the code-10 common-mode loops 43 to 49
        degrees.
      - medium
-     - The lead moved into ``cmfb`` and ``cmfb_v1`` (design notes). CMFB_RESULT
+     - The lead moved into ``cmfb`` and ``cmfb_v1`` (design notes). With the triode
+       returns the rows keep 52.47 degrees (ff_cold) and 51.93 degrees (ss_cold)
+       in the sign-off run.
      - Rows ``cmfb_stability`` and ``cmfb_middle_codes``.
    * - F8
      - The model needs the output conductance of each code.
@@ -545,5 +547,7 @@ The triode return of the plates was reviewed the same way before it was taken.
      - The plate resistance, and with it the common-mode lead, changes 2 to 3.5
        times over the fine code.
      - low
-     - The common-mode amplifiers now carry their own lead. CMFB_RESULT
+     - The common-mode amplifiers now carry their own lead. Over codes 0, 5 and
+       10 by fine 0, 8 and 15 the least margin is 51.93 degrees (ss_cold, sign-off
+       run).
      - Row ``cmfb_middle_codes`` at fine 0, 8 and 15.

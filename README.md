@@ -38,49 +38,50 @@ The table gives each row's worst figure over the corners and samples that the ro
 takes. The extracted column is CI's `signoff run signoff/neefil.toml` on a clean clone,
 2026-12-25, with the mirror array extracted from its layout (capacitance only)
 and every other cell as its schematic. The schematic column is `signoff sim
---schematic --samples 0` of the same benches on the same day, so the rows under
-mismatch were not run there. The margin is the extracted figure's distance from
+--schematic --samples 0 --corner tt` of the same benches on the same day, so it
+gives tt only, and the rows under mismatch were not run there. The margin is the extracted figure's distance from
 the limit, negative where it is missed. `doc/plots.py` writes the table from both
 runs.
 
 <!-- results table, written by doc/plots.py -->
 | Row | Worst, schematic | Worst, extracted array | Limit | Margin, in the limit's unit |
 | --- | --- | --- | --- | --- |
-| `cutoff_low` | 85.43 (ff_cold) | 86.39 (ff_cold) | <= 100 kHz | +13.6 |
-| `cutoff_high` | 9.768 (ss_hot) | 10.99 (ss_hot) | >= 10 MHz | +0.991 |
-| `band_overlap` | 24.16 (ff_cold) | 18.73 (ff_cold) | >= 5 % | +13.7 |
-| `coarse_step` | not run (mismatch) | 9.05 (tt sample 24) | <= 8 % | -1.05 |
-| `gain_top` | 0.4052 (ff_hot) | 0.4647 (ff_hot) | -0.5 to 0.5 dB | +0.0353 |
-| `gain_bottom` | -0.4576 (ss_hot) | -0.4549 (ss_hot) | -0.5 to 0.5 dB | +0.0451 |
-| `butterworth` | 0.1248 (ff_hot) | 1.868 (ff_hot) | <= 0.5 dB | -1.37 |
-| `channel_select` | 18.17 (tt) | 26.66 (tt) | >= 22 dB | +4.66 |
-| `hd3` | -42.2 (ff_cold fine=0) | -38.2 (ff_cold fine=0) | <= -40 dBc | -1.8 |
-| `hd3_stretch` | -42.2 (ff_cold fine=0) | -38.2 (ff_cold fine=0) | <= -46 dBc | -7.8 |
-| `noise` | 217.3 (tt) | 234 (tt) | <= 150 uV | -84 |
-| `dynamic_range` | 44.23 (tt) | 43.58 (tt) | >= 50 dB | -6.42 |
-| `power` | 1.127 (tt) | 1.127 (tt) | <= 1.2 mW | +0.0728 |
-| `fine_span` | 2.104 (ff_cold) | 2.104 (ff_cold) | >= 2 | +0.104 |
-| `cmfb_stability` | 58.78 (ss_cold) | 54.14 (ff_hot) | >= 45 deg | +9.14 |
-| `startup` | 35.32 (ff_cold) | 35.89 (ff_cold) | <= 100 us | +64.1 |
-| `model_agreement` | 0.1121 (tt) | 0.9646 (tt) | <= 3 % | +2.04 |
+| `cutoff_low` | 63.63 (tt) | 96.89 (ff_cold) | <= 100 kHz | +3.11 |
+| `cutoff_high` | 12.83 (tt) | 10.24 (ss_hot) | >= 10 MHz | +0.238 |
+| `band_overlap` | 34.11 (tt) | 28.22 (ff_cold) | >= 5 % | +23.2 |
+| `coarse_step` | not run (mismatch) | 4.87 (tt sample 15) | <= 8 % | +3.13 |
+| `gain_top` | 0.3519 (tt) | 0.4018 (ff_hot) | -0.5 to 0.5 dB | +0.0982 |
+| `gain_bottom` | 0.2789 (tt) | -0.421 (ss_hot) | -0.5 to 0.5 dB | +0.079 |
+| `butterworth` | 0.0127 (tt) | 0.3572 (ff_cold) | <= 0.5 dB | +0.143 |
+| `channel_select` | 18.64 (tt) | 24.95 (tt) | >= 22 dB | +2.95 |
+| `hd3` | -47.03 (tt fine=0) | -41.74 (ff_cold fine=0) | <= -40 dBc | +1.74 |
+| `hd3_stretch` | -47.03 (tt fine=0) | -41.74 (ff_cold fine=0) | <= -46 dBc | -4.26 |
+| `noise` | 217.3 (tt) | 231.4 (tt) | <= 150 uV | -81.4 |
+| `dynamic_range` | 44.23 (tt) | 43.68 (tt) | >= 50 dB | -6.32 |
+| `power` | 1.136 (tt) | 1.136 (tt) | <= 1.2 mW | +0.0642 |
+| `fine_span` | 2.256 (tt) | 2.104 (ff_cold) | >= 2 | +0.104 |
+| `cmfb_stability` | 58.3 (tt) | 52.47 (ff_cold) | >= 45 deg | +7.47 |
+| `startup` | 24.14 (tt) | 32.91 (ff_cold) | <= 100 us | +67.1 |
+| `model_agreement` | 0.09002 (tt) | 0.7997 (tt) | <= 3 % | +2.2 |
 | `logic_bench` | logic, no schematic | 0 (tt) | <= 0 | +0 |
 | `logic_setup` | logic, no schematic | 9.647 (tt) | >= 0 ns | +9.65 |
 | `logic_hold` | logic, no schematic | 0.1388 (tt) | >= 0 ns | +0.139 |
 | `logic_route` | logic, no schematic | 0 (tt) | <= 0 | +0 |
-| `coarse_step_fine_edges` | 3.607 (ff_cold) | 4.831 (ss_hot) | <= 8 % | +3.17 |
-| `coarse_step_fine_top` | 4.489 (ff_hot) | 5.888 (ss_hot) | <= 8 % | +2.11 |
-| `fine_step_top` | 10.47 (ss_hot) | 11.45 (ff_hot) | <= 10 % | -1.45 |
-| `fine_monotonic_top` | 3.223 (ff_cold) | 2.698 (ff_cold) | >= 0 % | +2.7 |
-| `trim_common_mode` | not run (mismatch) | 38.03 (ff_cold sample 27) | <= 20 mV | -18 |
-| `trim_margin` | not run (mismatch) | 280.8 (ff_cold sample 27) | >= 100 mV | +181 |
-| `trim_margin_typical` | not run (mismatch) | 535.7 (tt sample 27) | >= 100 mV | +436 |
-| `gain_spread_top` | not run (mismatch) | 0.4561 (tt, 3sigma of 30 samples) | -0.5 to 0.5 dB | +0.0439 |
-| `gain_spread_bottom` | not run (mismatch) | 0.8699 (tt, 3sigma of 30 samples) | -0.5 to 0.5 dB | -0.37 |
-| `startup_supply_ends` | 36.59 (ss_cold vdd=1.32) | 36.95 (ss_cold vdd=1.32) | <= 100 us | +63 |
-| `cmfb_middle_codes` | 56.11 (ff_hot) | 54.08 (ff_hot) | >= 45 deg | +9.08 |
-| `channel_select_with_logic` | 18.16 (tt) | 26.65 (tt) | >= 22 dB | +4.65 |
+| `coarse_step_fine_edges` | 6.086 (tt) | 5.219 (ff_hot) | <= 8 % | +2.78 |
+| `coarse_step_fine_top` | 3.596 (tt) | 4.236 (ff_hot) | <= 8 % | +3.76 |
+| `fine_step_top` | 14.28 (tt) | 14.85 (ss_hot) | <= 10 % | -4.85 |
+| `fine_monotonic_top` | 2.848 (tt) | 2.249 (ss_cold) | >= 0 % | +2.25 |
+| `rejection_every_code` | 16.48 (tt) | 19.97 (ss_cold) | >= 22 dB | -2.03 |
+| `trim_common_mode` | not run (mismatch) | 27.39 (ff_cold sample 19) | <= 20 mV | -7.39 |
+| `trim_margin` | not run (mismatch) | 332.6 (ff_cold sample 19) | >= 100 mV | +233 |
+| `trim_margin_typical` | not run (mismatch) | 538.2 (tt sample 19) | >= 100 mV | +438 |
+| `gain_spread_top` | not run (mismatch) | 0.4935 (tt, 3sigma of 30 samples) | -0.5 to 0.5 dB | +0.00646 |
+| `gain_spread_bottom` | not run (mismatch) | 0.9784 (tt, 3sigma of 30 samples) | -0.5 to 0.5 dB | -0.478 |
+| `startup_supply_ends` | 27.46 (tt vdd=1.32) | 34 (ss_cold vdd=1.32) | <= 100 us | +66 |
+| `cmfb_middle_codes` | 54.65 (tt) | 51.93 (ss_cold) | >= 45 deg | +6.93 |
+| `channel_select_with_logic` | 18.64 (tt) | 24.94 (tt) | >= 22 dB | +2.94 |
 | `logic_pins` | 0 (tt) | 0 (tt) | <= 0 | +0 |
-| `model_ratio_step` | 3.275 (tt) | 3.297 (tt) | <= 8 % | +4.7 |
+| `model_ratio_step` | 3.527 (tt) | 3.528 (tt) | <= 8 % | +4.47 |
 <!-- end of results table -->
 
 Rows with a negative margin stand on the pending list (`signoff/pending`) with
@@ -97,18 +98,18 @@ ss_cold, so the top codes are over-compensated at the slow corners and their
 attenuation at 4 fc is on the pending list. The design notes give the analysis and
 the attempts. The mirror array's own configuration (`signoff/mirror_array.toml`)
 ends in `SIGNOFF PASS`: zero DRC errors, an LVS match, the array's coarse steps
-within ARRAY_STEP under 30 mismatch samples, and its planted layout fault caught.
+within 5.65 % under 30 mismatch samples, and its planted layout fault caught.
 
 In the same CI run, the Verilog-A model agrees with the transistors (extracted
-array) within 0.96 % at every coarse code at fine 8, tt (`model` bench). The tuning
+array) within 0.80 % at every coarse code at fine 8, tt (`model` bench). The tuning
 register passes its logic bench and reset test, and the flow leaves it routed with
 no violation, with 9.65 ns of setup slack at the slow corner and 0.139 ns of hold
 slack at the fast corner under a 5 % derate (`logic` and `flow` benches). In the
 `cosim` transient on the extracted array, the register, co-simulated in Icarus,
-loads the top code while the filter runs, and the channel select stays at 26.6 dB.
+loads the top code while the filter runs, and the channel select stays at 24.9 dB.
 
-The stretch goals are not met, and gate nothing: HD3 reaches -38.2 dBc at ff_cold,
-fine 0 against -46 dBc, and the dynamic range is 43.6 dB at tt against 50 dB
+The stretch goals are not met, and gate nothing: HD3 reaches -41.7 dBc at ff_cold,
+fine 0 against -46 dBc, and the dynamic range is 43.7 dB at tt against 50 dB
 (extracted array, the same CI run).
 
 To set up and run the filter's main bench (the channel-select transient at tt), and
