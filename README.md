@@ -199,18 +199,17 @@ datasheet are in place. Four planted faults are caught in CI: a fine DAC bit of 
 wrong weight (by the monotonic fine steps), the x^5 mirror weight drawn with 34
 fingers in place of 55 (by the model's fitted ratios), substrate tie rows cut short
 in the layout script (by the kit-rule script) and the tuning register without its
-clamp (by the logic bench). The rows that the drawn array misses, the integrated
-noise, the code-0 gain spread, the trim at ff_cold under mismatch and the project's
-fine-step row stand on the pending list with their reasons, best figures and
-recorded attempts.
+clamp (by the logic bench). The integrated noise, the code-0 gain spread, the trim
+at ff_cold under mismatch and the project's fine-step and rejection rows stand on the
+pending list with their reasons, best figures and recorded attempts.
 
-In a fresh clone with an empty `HOME` and `CI=true`, the whole of `.ci/run` on this
-commit's sources took 27 min 45 s on 8 cores. The filter's rows took 1052 s and
-its three planted faults 527 s, and the mirror array's configuration under a
+In a fresh clone with an empty `HOME` and `CI=true`, the whole of `.ci/run` on the
+sources of these results took 83 min 10 s on 8 cores. The filter's rows took 3165 s
+and its three planted faults 1749 s, and the mirror array's configuration under a
 minute. It ended in `SIGNOFF PASS` for the mirror array and `SIGNOFF OPEN` for the
-filter, with 26 of 33 items passed, every failure on the pending list, and every
-planted fault caught. Its figures are identical to those of the earlier CI run
-that the tables were written from.
+filter, with 29 of 34 items passed, every failure on the pending list, and every
+planted fault caught. The run is slower than before because the operating points of
+the low codes at ss_cold now fall back to a 200 us transient (design notes).
 
 A `steps` mismatch sample takes about 40 s of CPU, twice the plan's ceiling of
 20 s, because most operating points need gmin stepping (see the design notes).
