@@ -167,7 +167,7 @@ def bench_ac(folder):
     figures += [(f"q_c{coarse}_f{fine}", qualities[coarse, fine])
                 for coarse in COARSE_CODES for fine in FINE_EDGES]
 
-    # Check the fine steps of the top band, where the series resistors switch
+    # Check the fine steps of the top band, where the plate zero follows the tail current
     for fine in FINE_CODES:
         if (top, fine) not in cutoffs:
             path = folder / f"ac_c{top}_f{fine}.dat"

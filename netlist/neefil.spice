@@ -43,19 +43,20 @@ xc2n outn vss vz plate_c2
 * corners, which no passive resistor follows. The triode's gate vz comes from a replica
 * of the code-10 diode at its current density, so its conductance follows the diode's
 * gm over fine code, process and temperature.
+.subckt plate top vss vz side=60 fingers=17
+xc top bottom cap_cmim w={side*1u} l={side*1u} m=1
+xt bottom vz vss vss sg13_lv_nmos w={fingers*2.1u} l=1.1u ng={fingers} m=1
+.ends plate
+
+* C1 plate, 60 um square (5.4 pF), 17 fingers of the weights' 2.1/1.1 um, about
+* 0.6 kOhm at tt, fine 15
 .subckt plate_c1 top vss vz
-* 60 um square, 5.4 pF
-xc top bottom cap_cmim w=60u l=60u m=1
-* 17 fingers of the weights' 2.1/1.1 um, about 0.6 kOhm at tt, fine 15
-xt bottom vz vss vss sg13_lv_nmos w=35.7u l=1.1u ng=17 m=1
+xp top vss vz plate side=60 fingers=17
 .ends plate_c1
 
-* The same R C on the larger plate
+* C2 plate, 77 um square (8.9 pF), with the same R C: 28 fingers, 17 times 8.9 over 5.4
 .subckt plate_c2 top vss vz
-* 77 um square, 8.9 pF
-xc top bottom cap_cmim w=77u l=77u m=1
-* 28 fingers, 17 times 8.9 over 5.4
-xt bottom vz vss vss sg13_lv_nmos w=58.8u l=1.1u ng=28 m=1
+xp top vss vz plate side=77 fingers=28
 .ends plate_c2
 
 * Gate line of the plates' triode returns

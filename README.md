@@ -89,16 +89,19 @@ their reasons, best figures and recorded attempts, and a CI run ends in `SIGNOFF
 OPEN`. Each plate returns to vss through an NMOS in triode biased from a replica of
 the code-10 diode, so the plate zero follows the mirror pole over the fine code,
 process and temperature. It is sized for the drawn array, whose code-10 pole sits at
-69 MHz at tt, so the schematic, whose pole sits near 112 MHz, is over-compensated
-and its channel select misses there (18.6 dB at tt). Sign-off judges the extracted
+69 MHz at tt (extracted), so the schematic, whose pole sits near 112 MHz, is
+over-compensated and its channel select misses there (18.6 dB at tt, the schematic
+column's run). Both poles come from the `array` bench (`signoff sim signoff/mirror_array.toml
+array --samples 0`, with and without `--schematic`). Sign-off judges the extracted
 array. The drain switches on the large weights took the off weights' wiring and
-junctions off the diode nodes, which raised that pole from 31 MHz. The zero follows
+junctions off the diode nodes, which raised that pole from 31 MHz (extracted, same
+bench). The zero follows
 the diode's gm but not its capacitance, which changes by 1.6 between ff_hot and
 ss_cold, so the top codes are over-compensated at the slow corners and their
 attenuation at 4 fc is on the pending list. The design notes give the analysis and
 the attempts. The mirror array's own configuration (`signoff/mirror_array.toml`)
-ends in `SIGNOFF PASS`: zero DRC errors, an LVS match, the array's coarse steps
-within 5.65 % under 30 mismatch samples, and its planted layout fault caught.
+ends in `SIGNOFF PASS` in the CI run: zero DRC errors, an LVS match, the array's coarse steps
+within 5.65 % under 30 mismatch samples (extracted), and its planted layout fault caught.
 
 In the same CI run, the Verilog-A model agrees with the transistors (extracted
 array) within 0.80 % at every coarse code at fine 8, tt (`model` bench). The tuning
