@@ -67,6 +67,24 @@ foreach fine 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     end
   end
 end
+
+* code 0, fine 0 again with nothing on the outputs, where the bottom cutoff sits highest
+alter vfine0 dc = 0
+alter vfine1 dc = 0
+alter vfine2 dc = 0
+alter vfine3 dc = 0
+alter ven0 dc = $supply
+alter ven1 dc = $supply
+alter ven2 dc = $supply
+alter ven3 dc = $supply
+alter ven4 dc = $supply
+alter ven5 dc = $supply
+alter cloadp 0
+alter cloadn 0
+ac dec 50 3k 200meg
+let transfer = v(outp) - v(outn)
+wrdata ac_c0_f0_unloaded.dat transfer
+destroy
 echo "ac sweeps done"
 .endc
 

@@ -142,6 +142,12 @@ def bench_ac(folder):
                 qualities[coarse, fine] = measure.pole_q(freq, response, frequency)
             cutoffs[coarse, fine] = frequency
 
+    # Take the bottom cutoff again with the outputs unloaded
+    path = folder / "ac_c0_f0_unloaded.dat"
+    freq, response = _ac_response(path)
+    with _about(path):
+        unloaded = measure.cutoff(freq, response)
+
     # Judge the bands from their edges at fine 0 and fine 15
     low = [cutoffs[coarse, FINE_EDGES[0]] for coarse in COARSE_CODES]
     high = [cutoffs[coarse, FINE_EDGES[-1]] for coarse in COARSE_CODES]
@@ -153,6 +159,7 @@ def bench_ac(folder):
     top, bottom = COARSE_CODES[-1], COARSE_CODES[0]
     figures = [
         ("fc_low_khz", cutoffs[bottom, FINE_EDGES[0]] / 1e3),
+        ("fc_low_unloaded_khz", unloaded / 1e3),
         ("fc_high_mhz", cutoffs[top, FINE_EDGES[-1]] / 1e6),
         ("overlap_min_pct", overlap),
         ("gain_top_db", max((gains[top, fine] for fine in FINE_EDGES), key=abs)),

@@ -132,6 +132,15 @@ def test_ac_keeps_gain_sign(capsys):
     assert figures["gain_bottom_db"] == pytest.approx(-0.42, abs=2e-3)
 
 
+def test_ac_bottom_cutoff_unloaded(capsys):
+    _, out, _ = run(["ac", "--dir", str(CASES / "ac")], capsys)
+    figures = parse_figures(out)
+
+    # The unloaded sweep is 5 % faster with Q = 0.74, so its cutoff is not the loaded one
+    assert figures["fc_low_unloaded_khz"] == pytest.approx(70.12, rel=2e-3)
+    assert figures["fc_low_khz"] == pytest.approx(64.0, rel=2e-3)
+
+
 def test_ac_rejection_from_lowest_quality(capsys):
     _, out, _ = run(["ac", "--dir", str(CASES / "ac")], capsys)
     figures = parse_figures(out)

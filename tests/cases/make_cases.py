@@ -102,12 +102,18 @@ def make_ac(folder):
                                     - biquad_db(4.0 * fc, natural, quality, 1.0)))
             fitted[key] = quality
 
+    # Write the bottom code unloaded, 5 % faster with a higher Q
+    natural, quality = 64e3 * 1.05, 0.74
+    write_ac(folder / "ac_c0_f0_unloaded.dat", natural, quality, 10.0 ** (-0.40 / 20.0))
+    unloaded = exact_cutoff(natural, quality)
+
     # Derive the bench figures from the closed-form cutoffs
     low = np.array([cutoffs[coarse, 0] for coarse in range(11)])
     high = np.array([cutoffs[coarse, 15] for coarse in range(11)])
     overlaps = (high[:-1] / low[1:] - 1.0) * 100.0
     figures = [
         ("fc_low_khz", cutoffs[0, 0] / 1e3),
+        ("fc_low_unloaded_khz", unloaded / 1e3),
         ("fc_high_mhz", cutoffs[10, 15] / 1e6),
         ("overlap_min_pct", float(overlaps.min())),
         ("gain_top_db", max(gains[10, 0], gains[10, 15], key=abs)),
