@@ -156,6 +156,8 @@ BIAS = [
      "Saturated bottom of the self-cascode, wide and short\nso that M7 stays well inside triode."),
     ("nmos", "M9", nmos("2.4u", "10u", 8), {"d": "cascode_gate", "g": "vbn", "s": "vss", "b": "vss"},
      "8 units, 2.86 uA fixed through the self-cascode,\nso the headroom follows the pair current only weakly."),
+    ("pmos", "M10", nmos("6u", "2u", 1), {"s": "vcm", "g": "vss", "d": "vss", "b": "vdd"},
+     "Clamp on vcm, off at 1.08 V and 0.12 uA at tt. At 1.32 V, ff\nit draws 1.4 uA and holds vcm 0.1 V lower, so the weak-inversion\noutput devices see less VDS and less code-0 gain from DIBL.\nBody on vdd raises its threshold, for a sharp knee."),
     ("cpara", "C2", {"c": "5f"}, {"c0": "vcm", "c1": "vss"}, "Wire estimate, vcm."),
     ("cpara", "C3", {"c": "3f"}, {"c0": "vbp", "c1": "vss"}, "Wire estimate, vbp."),
 ]

@@ -41,8 +41,9 @@ Using the filter
 ----------------
 
 Supply the filter from 1.08 V to 1.32 V, sink 10 uA into ``iref`` from ``vdd``, and
-drive the inputs at the common mode that ``vcm`` gives (0.45 V at 1.2 V, tt). Each
-output drives up to 0.5 pF. The benches feed the inputs through 1 kOhm on each side
+drive the inputs at the common mode that ``vcm`` gives (0.44 V at 1.2 V, tt). Each
+output drives up to 0.5 pF, and the bottom cutoff stays at or under 100 kHz over
+that whole range (row ``cutoff_low_unloaded``). The benches feed the inputs through 1 kOhm on each side
 and drive every code pin through 1 kOhm from a CMOS driver, which is how the figures
 were taken.
 

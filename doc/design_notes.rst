@@ -561,10 +561,11 @@ attempt 3 under "Mirror pole after extraction"), where the half-width feed gave
 100.7 kHz and 10.61 MHz. The weaker source path at code 0 leaves the trim less
 room: in the 30 samples at ff_cold three draws end more than 20 mV from ``vcm``
 (worst 38.0 mV, with the v2 trim steered 446 mV to its limit), against 5.6 mV for
-the first cut, so the row ``trim_common_mode`` stands on the pending list. A
-smaller standing sink would restore the room but lowers gm by about 8 % and the
-top cutoff with it, and a larger limiter dumps more current than the power limit
-leaves.
+the first cut. A smaller standing sink would restore the room but lowers gm by
+about 8 % and the top cutoff with it, and a larger limiter dumps more current than
+the power limit leaves. The clamp on ``vcm`` (see "Bottom cutoff at light load")
+later took the excess drain voltage off the output devices at 1.32 V, and with it
+the worst sample at ff_cold fell to 9.0 mV.
 
 
 Common-mode loop at the middle codes
@@ -901,7 +902,8 @@ code 0, fine 15), and the bottom gain -0.42 dB at ss_hot (``ac`` bench at each
 corner, ``signoff sim``, extracted array). The project row ``rejection_every_code``
 now holds the attenuation at 4 fc to 22 dB at every code at fine 0 and 15. The
 higher nominal Q lifts the -3 dB point of code 0, and the bottom cutoff at ff_cold
-rose from 86.4 kHz to 96.9 kHz, 3 % inside its limit.
+rose from 86.4 kHz to 96.9 kHz with 0.5 pF on each output (see "Bottom cutoff at
+light load" for the unloaded case).
 
 Plate zero over the corners
 ---------------------------
@@ -1051,3 +1053,53 @@ describe the OTA there. At ss_cold and ff_cold the sweep completes (1.49 % and
 can be rerun, so the datasheet's code-to-cutoff table, the model curve of its HD3
 plot and its model spectrum still come from the sweep of the design before the drain
 switches and the triode returns.
+
+Bottom cutoff at light load
+---------------------------
+
+The ``ac`` bench took the bottom cutoff with 0.5 pF on each output, the heaviest
+load that the datasheet allows. The load adds to the 8.9 pF of each C2 plate, so an
+unloaded filter is faster: at ff_cold, code 0, fine 0 the cutoff was 97.0 kHz with
+the load and 102.4 kHz without it (scratch copy of the ``ac`` deck, extracted array).
+The bench now takes code 0, fine 0 a second time with nothing on the outputs, and the
+project row ``cutoff_low_unloaded`` holds that cutoff to 100 kHz at every corner.
+
+The miss sits at the high supply. At ff, -40 C the loaded code-0 cutoff is 81.6 kHz
+at 1.08 V and 97.0 kHz at 1.32 V, and the code-10 cutoff at fine 0 moves from
+8.47 MHz to 9.63 MHz (same scratch deck, ``--at vdd``). The bias cell puts ``vcm`` a
+fixed PMOS stack below ``vdd``, so ``vcm``, and with it the drain voltage of every
+output device, rises from 0.40 V to 0.64 V. At code 0 the output devices run in weak
+inversion at tens of nA, where drain-induced barrier lowering turns that voltage
+into current beyond the diode's, so the division falls and gm rises. Attempts:
+
+1. A smaller DAC base (3.9 units, the LSB 2 to 3 % larger so that fine 15 keeps its
+   current, and bit 0 at 0.9 LSB so that the first step stays near 23 %) cut the
+   fine-0 tail current by 7 %, but the loaded code-0 cutoff at ff_cold fell only
+   from 97.0 kHz to 94.8 kHz (scratch deck). The binary version (base 3.9, bit 0
+   at 1 LSB) gave 94.6 kHz, with a first step of 25.6 % in tail current against
+   23.4 %. The pair's current is not what lifts code 0 at the high supply, so
+   neither was kept.
+2. An NMOS diode (0.3/10 um) from ``vcm`` to vss lowered ``vcm`` at ff_cold from
+   0.636 V to 0.556 V, and the unloaded cutoff to 98.0 kHz (``ac`` bench at
+   ff_cold, ``signoff sim``). Its knee is soft, so it also lowered ``vcm`` by 26 mV
+   at tt and 4 mV at ss_hot, and the top cutoff with it. Not kept.
+3. A PMOS (6/2 um) from ``vcm`` to vss with its gate on vss and its body on
+   ``vdd``, whose body effect puts the knee above the typical ``vcm``. It draws
+   under 1 nA at 1.08 V, 0.12 uA at tt and 1.4 uA at ff and 1.32 V, where it
+   lowers ``vcm`` by 106 mV (ff_cold) and 128 mV (ff_hot); at tt ``vcm`` falls by
+   11.5 mV to 0.437 V (operating point of the bias cell, scratch deck). This is
+   the fix.
+
+With the clamp, the ``ac`` bench at ff_cold gives 96.50 kHz unloaded and 91.49 kHz
+loaded, and the top cutoff at ss_hot is unchanged within 0.2 % (``signoff sim``,
+extracted array). The lower drain voltage also takes the excess current off the
+sinks that the trim had to return: the worst common-mode error at code 0, fine 0
+under 30 samples fell from 27.4 mV to 9.0 mV at ff_cold (4.3 mV at ss_cold, 5.8 mV
+at ff_hot), with every trim line at least 458 mV from its rail. A copy with the
+clamp's gate tied to ``vdd``, so the same mismatch draws with the clamp off, gave
+27.5 mV, so the change comes from ``vcm`` and not from the draws. The cost is in
+the common-mode loops at ff_cold: the v1 loop at code 10, fine 15 crosses over at
+37.4 MHz in place of 31.4 MHz, and its margin fell from 52.5 to 48.4 degrees
+(``cmfb`` bench, ``signoff sim``). HD3 at ff_cold, fine 0 moved from -41.7 dBc to
+-41.9 dBc.
+

@@ -403,6 +403,12 @@ run``, its extracted netlist and its ``ac`` sweeps at every code and corner.
        C1/C2 is now 0.61, and codes 0 to 7 keep at least 22.64 dB at every corner.
      - Row ``rejection_every_code`` on the ``ac`` bench, and the pole Q that the
        bench prints for every code.
+   * - R20
+     - Unloaded outputs, ff_cold, code 0, fine 0: 102.4 kHz, because ``vcm`` follows
+       ``vdd`` into the weak-inversion sinks' DIBL.
+     - high
+     - A PMOS clamp holds ``vcm`` 0.1 V lower at 1.32 V: 96.5 kHz.
+     - Row ``cutoff_low_unloaded``.
 
 Findings on the third changes
 -----------------------------
