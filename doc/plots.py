@@ -124,14 +124,17 @@ def plot_noise(run, out):
 
 def plot_hd3(run, sweep, out):
     figure, axes = plt.subplots(figsize=(6.4, 3.4), dpi=90)
-    path = sweep / "tt" / "spec" / "sweep" / "tt" / "hd3_model.csv"
-    print(f"reading {path}")
-    rows = list(csv.DictReader(path.open()))
-    for fine, style in (("0", "--"), ("15", "-")):
-        chosen = [row for row in rows if row["fine"] == fine]
-        axes.plot([float(row["swing_out_mvpp"]) for row in chosen],
-                  [float(row["hd3_dbc"]) for row in chosen], style, marker=".",
-                  label=f"model, fine {fine}, tt")
+
+    # Model curves against swing, from a sweep when one is given
+    if sweep is not None:
+        path = sweep / "tt" / "spec" / "sweep" / "tt" / "hd3_model.csv"
+        print(f"reading {path}")
+        rows = list(csv.DictReader(path.open()))
+        for fine, style in (("0", "--"), ("15", "-")):
+            chosen = [row for row in rows if row["fine"] == fine]
+            axes.plot([float(row["swing_out_mvpp"]) for row in chosen],
+                      [float(row["hd3_dbc"]) for row in chosen], style, marker=".",
+                      label=f"model, fine {fine}, tt")
 
     # Transistor points at 100 mVpp
     for fine, marker in (("0", "v"), ("15", "^")):
@@ -145,7 +148,7 @@ def plot_hd3(run, sweep, out):
     axes.set_xscale("log")
     axes.set_xlabel("differential output swing (mVpp)")
     axes.set_ylabel("HD3 at fc/4 (dBc)")
-    axes.set_title("HD3 at code 10")
+    axes.set_title("HD3 at code 10, extracted array" if sweep is None else "HD3 at code 10")
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=7)
     figure.tight_layout()
@@ -174,31 +177,23 @@ def plot_spectrum(sweep, out):
 
 # Tables
 
-def code_cutoff_table(run, sweep, tables):
+def code_cutoff_table(run, tables):
     ac = {corner: figures_of(run / "ac" / corner / "post.log") for corner in CORNERS}
-    model_log = run / "model" / "tt" / "command.log"
-    compare = figures_of(model_log)
-    spread = {}
-    for corner in CORNERS:
-        path = sweep / corner / "spec" / "sweep" / corner / "code_cutoff.csv"
-        spread[corner] = {(int(row["coarse"]), int(row["fine"])): float(row["fc_hz"])
-                          for row in csv.DictReader(path.open())}
+    compare = figures_of(run / "model" / "tt" / "command.log")
 
+    # Fine 0 and 15 at every corner, fine 8 at tt
     rows = []
     for coarse in post.COARSE_CODES:
         cells = [str(coarse)]
         for fine in (0, 8, 15):
             if fine == 8:
-                typical = compare[f"fc_c{coarse}_hz"]
-                values = [spread[corner][coarse, 8] for corner in CORNERS]
-            else:
-                typical = ac["tt"][f"fc_c{coarse}_f{fine}_hz"]
-                values = [ac[corner][f"fc_c{coarse}_f{fine}_hz"] for corner in CORNERS]
-            cells.append(f"{frequency_text(typical)} ({frequency_text(min(values))} to "
-                         f"{frequency_text(max(values))})")
+                cells.append(frequency_text(compare[f"fc_c{coarse}_hz"]))
+                continue
+            values = [ac[corner][f"fc_c{coarse}_f{fine}_hz"] for corner in CORNERS]
+            cells.append(f"{frequency_text(ac['tt'][f'fc_c{coarse}_f{fine}_hz'])} "
+                         f"({frequency_text(min(values))} to {frequency_text(max(values))})")
         rows.append(cells)
-    lines = table(["coarse", "fine 0", "fine 8", "fine 15"], rows)
-    write(tables / "code_cutoff.rst", lines)
+    write(tables / "code_cutoff.rst", table(["coarse", "fine 0", "fine 8", "fine 15"], rows))
 
     # Model against transistors at fine 8, tt
     rows = []
@@ -206,27 +201,7 @@ def code_cutoff_table(run, sweep, tables):
         transistor, model = compare[f"fc_c{coarse}_hz"], compare[f"model_fc_c{coarse}_hz"]
         rows.append([str(coarse), frequency_text(transistor), frequency_text(model),
                      f"{(model / transistor - 1) * 100:+.2f} %"])
-    lines = table(["coarse", "transistors", "model", "difference"], rows)
-    write(tables / "model.rst", lines)
-
-    # The sweep against the transistors at fine 0 and 15, every corner
-    rows = []
-    for corner in CORNERS:
-        cells = [corner]
-        for fine in (0, 15):
-            errors = [(spread[corner][coarse, fine] / ac[corner][f"fc_c{coarse}_f{fine}_hz"] - 1) * 100
-                      for coarse in post.COARSE_CODES]
-            worst = int(np.argmax(np.abs(errors)))
-            cells.append(f"{errors[worst]:+.2f} % at code {worst}")
-        rows.append(cells)
-    write(tables / "sweep_check.rst", table(["corner", "fine 0", "fine 15"], rows))
-
-    # The model's full sweep at tt
-    rows = []
-    for coarse in post.COARSE_CODES:
-        rows.append([str(coarse)] + [f"{spread['tt'][coarse, fine] / 1e3:.4g}" for fine in post.FINE_CODES])
-    lines = table(["coarse"] + [str(fine) for fine in post.FINE_CODES], rows)
-    write(tables / "sweep_tt.rst", lines)
+    write(tables / "model.rst", table(["coarse", "transistors", "model", "difference"], rows))
 
 
 def hd3_table(run, tables):
@@ -343,7 +318,8 @@ def main():
     parser = argparse.ArgumentParser(description="Draw the datasheet's plots and write its tables.")
     parser.add_argument("--run", type=Path, default=Path("build/signoff/neefil/spec"),
                         help="spec folder of a whole sign-off run")
-    parser.add_argument("--sweep", type=Path, default=Path("build/sweep"), help="folder of make sweep")
+    parser.add_argument("--sweep", type=Path, default=None,
+                        help="folder of make sweep on the same sources, for the model's HD3 curves and spectrum")
     parser.add_argument("--schematic", type=Path, default=None,
                         help="spec folder of a schematic run of the same benches, for the README")
     parser.add_argument("--out", type=Path, default=Path("doc"))
@@ -354,8 +330,9 @@ def main():
     plot_response(arguments.run, figures)
     plot_noise(arguments.run, figures)
     plot_hd3(arguments.run, arguments.sweep, figures)
-    plot_spectrum(arguments.sweep, figures)
-    code_cutoff_table(arguments.run, arguments.sweep, tables)
+    if arguments.sweep is not None:
+        plot_spectrum(arguments.sweep, figures)
+    code_cutoff_table(arguments.run, tables)
     hd3_table(arguments.run, tables)
     model_parameter_table(arguments.run, tables)
     results_table(arguments.run, tables)
