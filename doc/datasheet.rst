@@ -34,8 +34,7 @@ Every figure below says which run made it and whether it comes from the transist
 with the drawn and extracted mirror array (every other cell from its schematic with
 estimated wire loads), from the transistors on the schematic, or from the OTA model.
 "The sign-off run" is CI's ``signoff run signoff/neefil.toml`` of this release on a
-clean clone, 2026-12-25, on the extracted array. "The sweep" is ``make sweep`` of the
-same sources on the same day, which runs the model at every corner.
+clean clone, 2026-12-26, on the extracted array.
 
 Using the filter
 ----------------
@@ -202,10 +201,11 @@ Choosing a code
 Pick the coarse code whose band holds the cutoff you need, and then the fine code
 within it. Each band spans fine 0 to 15, about 2.2:1, and adjacent bands overlap at
 every corner, so the fine code is the only trim you need. The table gives the
-cutoff at tt at fine 0, 8 and 15, with the lowest and highest over the five corners
-in parentheses. Fine 0 and 15 come from the ``ac`` bench of the sign-off run at each
-corner and fine 8 at tt from the transistor filter of the ``model`` bench, all on
-the extracted array; the corner spread at fine 8 comes from the model in the sweep.
+cutoff at tt at fine 0, 8 and 15, all from the sign-off run on the extracted array.
+Fine 0 and 15 come from its ``ac`` bench, with the lowest and highest over the five
+corners in parentheses, and fine 8 from the transistor filter of its ``model``
+bench, which runs at tt only. No run of the current design gives fine 8 at the other
+corners, so that column has no spread.
 
 .. generated table code_cutoff, written by doc/plots.py
 
@@ -266,9 +266,6 @@ the extracted array; the corner spread at fine 8 comes from the model in the swe
 .. image:: figures/response.png
 
 .. image:: figures/fine_top.png
-
-The model's full code-to-cutoff table at tt, every coarse by every fine code, is in
-"OTA model" below.
 
 Performance
 -----------
@@ -516,8 +513,7 @@ sign-off run (transient on the extracted array, HD3 from the FFT):
 .. end of table hd3
 
 HD3 is worst at fine 0, where the pair's tail current is lowest against its gm, and
-at ff_cold, where the PMOS beta is highest. The plot adds the model's HD3 against
-output swing at tt from the sweep (fine 0 and 15), which is too long a record for CI.
+at ff_cold, where the PMOS beta is highest. The plot shows the same figures.
 
 .. image:: figures/hd3.png
 
@@ -713,261 +709,20 @@ fine 8, and compares their cutoffs. The specification allows 3 %:
 .. end of table model
 
 The model's fitted mirror ratios keep each coarse step within 3.3 % of 1.618 at tt
-(the project's row ``model_ratio_step``). ``make sweep`` runs the model over every
-coarse by every fine code at every corner, with gm, the poles and the admittances
-measured at fine 0, 8 and 15 of every code and interpolated in between, and the
-third-order coefficient from a 100 mV transient at code 10, fine 0 and 15. Its
-largest difference from the ``ac`` bench of the sign-off run at fine 0 and 15, over
-the eleven coarse codes at each corner, is:
+(the project's row ``model_ratio_step``).
 
-.. generated table sweep_check, written by doc/plots.py
-
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - fine 0
-     - fine 15
-   * - tt
-     - +0.87 % at code 10
-     - +1.27 % at code 10
-   * - ss_cold
-     - +0.37 % at code 5
-     - +0.28 % at code 10
-   * - ff_hot
-     - +1.77 % at code 10
-     - +1.67 % at code 10
-   * - ss_hot
-     - +0.35 % at code 8
-     - +0.88 % at code 10
-   * - ff_cold
-     - +1.57 % at code 10
-     - +1.47 % at code 10
-
-.. end of table sweep_check
-
-The sweep's table at tt, in kHz:
-
-.. generated table sweep_tt, written by doc/plots.py
-
-.. list-table::
-   :header-rows: 1
-
-   * - coarse
-     - 0
-     - 1
-     - 2
-     - 3
-     - 4
-     - 5
-     - 6
-     - 7
-     - 8
-     - 9
-     - 10
-     - 11
-     - 12
-     - 13
-     - 14
-     - 15
-   * - 0
-     - 57.97
-     - 64.72
-     - 70.83
-     - 76.23
-     - 81.42
-     - 85.93
-     - 90.27
-     - 94.18
-     - 98.39
-     - 101.8
-     - 105.1
-     - 108.1
-     - 111.4
-     - 114
-     - 116.8
-     - 119.6
-   * - 1
-     - 91.88
-     - 102.6
-     - 112.2
-     - 120.7
-     - 128.9
-     - 136.1
-     - 142.9
-     - 149
-     - 155.7
-     - 160.9
-     - 166.2
-     - 171
-     - 176.1
-     - 180.4
-     - 184.8
-     - 189.4
-   * - 2
-     - 146.3
-     - 163.1
-     - 178.4
-     - 191.8
-     - 204.7
-     - 215.8
-     - 226.6
-     - 236.2
-     - 246.8
-     - 255.5
-     - 264.2
-     - 271.8
-     - 280.3
-     - 287.2
-     - 294.4
-     - 300.6
-   * - 3
-     - 230.7
-     - 257.4
-     - 281.3
-     - 302.1
-     - 322.6
-     - 340.2
-     - 357.1
-     - 372.1
-     - 389.1
-     - 402.8
-     - 416.6
-     - 429.1
-     - 442.7
-     - 453.8
-     - 465.4
-     - 475.4
-   * - 4
-     - 368.7
-     - 410.5
-     - 448.1
-     - 481.1
-     - 513.2
-     - 540.6
-     - 567.1
-     - 590.6
-     - 618.1
-     - 640.2
-     - 662.9
-     - 682.3
-     - 705
-     - 723.1
-     - 741.9
-     - 758.6
-   * - 5
-     - 579.4
-     - 644.7
-     - 703.3
-     - 754.1
-     - 805
-     - 847.9
-     - 889.7
-     - 926.4
-     - 971.4
-     - 1007
-     - 1043
-     - 1075
-     - 1113
-     - 1142
-     - 1174
-     - 1201
-   * - 6
-     - 933.1
-     - 1035
-     - 1127
-     - 1207
-     - 1287
-     - 1354
-     - 1421
-     - 1479
-     - 1555
-     - 1612
-     - 1673
-     - 1726
-     - 1791
-     - 1841
-     - 1896
-     - 1943
-   * - 7
-     - 1474
-     - 1630
-     - 1773
-     - 1895
-     - 2024
-     - 2128
-     - 2232
-     - 2324
-     - 2455
-     - 2547
-     - 2646
-     - 2732
-     - 2848
-     - 2934
-     - 3031
-     - 3115
-   * - 8
-     - 2416
-     - 2660
-     - 2884
-     - 3074
-     - 3285
-     - 3448
-     - 3617
-     - 3765
-     - 4001
-     - 4156
-     - 4329
-     - 4477
-     - 4693
-     - 4845
-     - 5027
-     - 5181
-   * - 9
-     - 3960
-     - 4343
-     - 4697
-     - 4999
-     - 5345
-     - 5610
-     - 5890
-     - 6135
-     - 6572
-     - 6834
-     - 7136
-     - 7399
-     - 7806
-     - 8082
-     - 8421
-     - 8705
-   * - 10
-     - 6675
-     - 7376
-     - 8014
-     - 8565
-     - 9169
-     - 9647
-     - 1.015e+04
-     - 1.059e+04
-     - 1.134e+04
-     - 1.18e+04
-     - 1.232e+04
-     - 1.277e+04
-     - 1.346e+04
-     - 1.393e+04
-     - 1.45e+04
-     - 1.499e+04
-
-.. end of table sweep_tt
-
-The model also gives the records that are too long for CI: HD3 against output swing
-(in the HD3 plot above) and a long output spectrum, 128 periods of a 100 mVpp tone at
-fc/4, code 10, fine 15, tt. The model's HD3 at 100 mVpp is -43.3 dBc at fine 0 and
--55.7 dBc at fine 15 (sweep, tt), against -41.4 dBc and -54.3 dBc for the transistors
-at tt (``hd3`` bench of the sign-off run). The model's third-order
-coefficient is taken with the OTA's outputs held at their operating point, so any
-distortion from the swinging outputs is not in it, and its HD3 reads about 1.5 dB
-better than the transistors'.
+``make sweep`` runs the model over every coarse by every fine code at every corner,
+with gm, the poles and the admittances measured at fine 0, 8 and 15 of every code and
+interpolated in between, and the third-order coefficient from a 100 mV transient at
+code 10, fine 0 and 15. It also records HD3 against output swing and a long output
+spectrum, which are too long for CI. On the drain-switched array the sweep stopped at
+its own check of the transconductance fit at tt, ff_hot and ss_hot (2.3 % to 2.9 %
+at code 10, fine 0, against 2 %), because the model's three poles no longer describe
+the array there (design notes), and it has not been run since the clamp on ``vcm``.
+No sweep table is therefore given. The spectrum below
+comes from the sweep of the design before the drain switches, the triode returns and
+the capacitor ratio of 0.61: 128 periods of a 100 mVpp tone at fc/4, code 10, fine
+15, tt.
 
 .. image:: figures/spectrum_model.png
 
@@ -1007,14 +762,12 @@ analysis in the design notes, and stand on the pending list with their best figu
 The worst figures are in the results table above, from the sign-off run on the
 extracted array.
 
-* ``noise``: 231.4 uV against 150 uV at tt. Meeting it needs about 2.2 times the
+* ``noise``: @NOISE@ uV against 150 uV at tt. Meeting it needs about 2.2 times the
   capacitance and gm, which would take about 2.2 mW against the 1.2 mW limit. The
-  locked row is marked out of reach, but ``signoff`` reads its three attempts as file
-  paths and reports the row as an error, which the pending list records.
+  locked row is marked out of reach, with its three attempts recorded under
+  ``doc/records``.
 * ``gain_spread_bottom``: 0.98 dB at three sigma at code 0, where the outputs run in
   weak inversion.
-* ``trim_common_mode`` (project): 27.4 mV at ff_cold in the worst sample against
-  20 mV, a cost of the feed stack that the bottom cutoff needs.
 * ``fine_step_top`` (project): the first DAC step raises the top cutoff by 14.85 % at
   ss_hot against 10 %.
 * ``rejection_every_code`` (project): 19.97 dB at 4 fc at ss_cold, code 10, fine 15
@@ -1027,13 +780,13 @@ The stretch goals are not met and gate nothing: HD3 of -46 dBc is missed at fine
 Runs
 ----
 
-The tables marked as written by ``doc/plots.py`` and the plots come from the
-sign-off run (its ``build/signoff/neefil``) of 2026-12-25, on the drain-switched
-array with the plates on triode returns. The code-to-cutoff table, the model curve of
-the HD3 plot and the model spectrum come from the sweep (``build/sweep``) of the
-design before those changes, because ``make sweep`` now stops at its own
-transconductance fit check at tt, ff_hot and ss_hot (design notes, model sweep after
-the drain switches). Run ``python3 doc/plots.py`` after both to write them again. The preset
+The tables marked as written by ``doc/plots.py``, and the response, fine-step, noise
+and HD3 plots, come from the sign-off run (its ``build/signoff/neefil``) of
+2026-12-26. The model spectrum comes from the sweep of the design before the drain
+switches, the triode returns and the capacitor ratio of 0.61 (see "OTA model").
+``python3 doc/plots.py`` writes the tables and plots again from a sign-off run, and
+draws the spectrum and the model's HD3 curves only when it is given a sweep of the
+same sources (``--sweep``). The preset
 recovery is from ``make presets`` on the extracted array, recorded in the design
 notes, and the flow's cell count and area are from the reports of the sign-off
 run's ``flow`` bench.

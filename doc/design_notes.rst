@@ -4,7 +4,8 @@ Design notes
 Each note records a failure met while designing Neefil, its cause and the fix or
 the attempts so far. Figures name the run that gave them. "Schematic" means the
 xschem netlists simulated by ``signoff sim`` or ``signoff run`` with estimated
-wire loads, and no figure here comes from a drawn layout.
+wire loads, and "extracted" means the same with the drawn mirror array's extracted
+netlist in every OTA.
 
 Trim branch stability over the codes
 ------------------------------------
@@ -1103,3 +1104,18 @@ the common-mode loops at ff_cold: the v1 loop at code 10, fine 15 crosses over a
 (``cmfb`` bench, ``signoff sim``). HD3 at ff_cold, fine 0 moved from -41.7 dBc to
 -41.9 dBc.
 
+
+Bench time at ss_cold
+---------------------
+
+The first clean-clone run with the clamp on ``vcm`` stopped the ``ac`` and ``cmfb``
+benches at ss_cold after the tool's 30 minutes, with 31 of the ``ac`` deck's 38
+sweeps done and the ``cmfb`` deck at its last code. At ss_cold the operating points of
+codes 0 to 8 fail gmin and source stepping and fall back to the 200 us transient
+(see "Operating point without the plate resistors"), and each takes one to two
+minutes. The same ``ac`` deck on the design without the clamp, run beside it,
+kept the same pace (8 sweeps in 17 minutes each), so the time is the fallback's.
+A fallback transient with a 1 us step in place of 100 ns ran about half as fast.
+Both benches now have an hour a run in the sign-off configuration. The fallback
+itself remains, and is still to be removed by an operating point that converges at
+ss_cold.

@@ -28,7 +28,9 @@ Each OTA (`netlist/ota.spice`) is an `ota_core` (PMOS input pair, 38-finger tail
 from `vtail`) on a `mirror_array` that divides each pair drain current by the
 golden ratio per coarse step. Each integrating plate is a kit `cap_cmim` returned to
 vss through an NMOS in triode, whose gate comes from a replica of the code-10 diode
-of the mirror array, so the plate zero follows the mirror pole. The mirror array is
+of the mirror array, so the plate zero follows the mirror pole. A PMOS clamp in the
+bias cell holds `vcm` down at the high supply, so the output devices, which run in
+weak inversion at the low codes, do not turn the supply's rise into gain. The mirror array is
 drawn common-centroid in Magic (`layout/mirror_array.tcl`), and every filter bench
 simulates its extracted netlist.
 
@@ -187,7 +189,7 @@ specification. Only a run whose last line is `SIGNOFF PASS` is signed off.
 | `make test` | runs the tests (`python3 -m pytest -v tests`) |
 | `make sim BENCH=ac CORNER=tt` | runs one bench at one corner while designing |
 | `make signoff` | runs the whole sign-off of the filter |
-| `python3 doc/plots.py` | draws the datasheet's plots and writes its tables from a sign-off run and the sweep |
+| `python3 doc/plots.py` | draws the datasheet's plots and writes its tables from a sign-off run (the model's HD3 curves and spectrum from the sweep, with `--sweep`) |
 | `.ci/run` | what CI runs: installs the packages, builds from source, runs the tests, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 
 The test command is `make test`.
@@ -202,9 +204,10 @@ datasheet are in place. Four planted faults are caught in CI: a fine DAC bit of 
 wrong weight (by the monotonic fine steps), the x^5 mirror weight drawn with 34
 fingers in place of 55 (by the model's fitted ratios), substrate tie rows cut short
 in the layout script (by the kit-rule script) and the tuning register without its
-clamp (by the logic bench). The integrated noise, the code-0 gain spread, the trim
-at ff_cold under mismatch and the project's fine-step and rejection rows stand on the
-pending list with their reasons, best figures and recorded attempts.
+clamp (by the logic bench). The integrated noise (out of reach, its three attempts
+recorded under `doc/records`), the code-0 gain spread and the project's fine-step and
+rejection rows stand on the pending list with their reasons, best figures and
+recorded attempts.
 
 In a fresh clone with an empty `HOME` and `CI=true`, the whole of `.ci/run` on the
 sources of these results took 83 min 10 s on 8 cores. The filter's rows took 3165 s
