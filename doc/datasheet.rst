@@ -217,49 +217,49 @@ corners, so that column has no spread.
      - fine 8
      - fine 15
    * - 0
-     - 57.7 kHz (38.6 kHz to 86.4 kHz)
-     - 98 kHz (67.5 kHz to 145 kHz)
-     - 119 kHz (82.4 kHz to 174 kHz)
+     - 64.6 kHz (43.9 kHz to 91.5 kHz)
+     - 111 kHz
+     - 136 kHz (95.5 kHz to 189 kHz)
    * - 1
-     - 91.4 kHz (61.5 kHz to 137 kHz)
-     - 155 kHz (107 kHz to 229 kHz)
-     - 189 kHz (130 kHz to 277 kHz)
+     - 103 kHz (70.1 kHz to 146 kHz)
+     - 177 kHz
+     - 218 kHz (154 kHz to 303 kHz)
    * - 2
-     - 146 kHz (98.1 kHz to 219 kHz)
-     - 246 kHz (169 kHz to 365 kHz)
-     - 300 kHz (208 kHz to 439 kHz)
+     - 163 kHz (111 kHz to 232 kHz)
+     - 278 kHz
+     - 341 kHz (240 kHz to 477 kHz)
    * - 3
-     - 230 kHz (155 kHz to 347 kHz)
-     - 388 kHz (268 kHz to 574 kHz)
-     - 474 kHz (330 kHz to 692 kHz)
+     - 257 kHz (176 kHz to 368 kHz)
+     - 441 kHz
+     - 544 kHz (386 kHz to 761 kHz)
    * - 4
-     - 367 kHz (247 kHz to 557 kHz)
-     - 616 kHz (427 kHz to 911 kHz)
-     - 757 kHz (530 kHz to 1.1 MHz)
+     - 407 kHz (278 kHz to 588 kHz)
+     - 697 kHz
+     - 857 kHz (606 kHz to 1.2 MHz)
    * - 5
-     - 577 kHz (389 kHz to 875 kHz)
-     - 968 kHz (677 kHz to 1.42 MHz)
-     - 1.2 MHz (849 kHz to 1.72 MHz)
+     - 638 kHz (436 kHz to 925 kHz)
+     - 1.1 MHz
+     - 1.36 MHz (978 kHz to 1.91 MHz)
    * - 6
-     - 929 kHz (627 kHz to 1.41 MHz)
-     - 1.55 MHz (1.09 MHz to 2.26 MHz)
-     - 1.94 MHz (1.39 MHz to 2.75 MHz)
+     - 1 MHz (685 kHz to 1.46 MHz)
+     - 1.74 MHz
+     - 2.15 MHz (1.54 MHz to 3.02 MHz)
    * - 7
-     - 1.47 MHz (996 kHz to 2.22 MHz)
-     - 2.45 MHz (1.75 MHz to 3.53 MHz)
-     - 3.11 MHz (2.26 MHz to 4.34 MHz)
+     - 1.55 MHz (1.06 MHz to 2.27 MHz)
+     - 2.72 MHz
+     - 3.39 MHz (2.45 MHz to 4.75 MHz)
    * - 8
-     - 2.4 MHz (1.64 MHz to 3.63 MHz)
-     - 3.99 MHz (2.88 MHz to 5.7 MHz)
-     - 5.16 MHz (3.8 MHz to 7.11 MHz)
+     - 2.47 MHz (1.69 MHz to 3.64 MHz)
+     - 4.39 MHz
+     - 5.5 MHz (3.99 MHz to 7.72 MHz)
    * - 9
-     - 3.94 MHz (2.71 MHz to 5.94 MHz)
-     - 6.55 MHz (4.75 MHz to 9.31 MHz)
-     - 8.66 MHz (6.42 MHz to 11.8 MHz)
+     - 3.83 MHz (2.64 MHz to 5.69 MHz)
+     - 6.96 MHz
+     - 8.79 MHz (6.35 MHz to 12.4 MHz)
    * - 10
-     - 6.62 MHz (4.59 MHz to 9.9 MHz)
-     - 11.2 MHz (8.15 MHz to 16.2 MHz)
-     - 14.8 MHz (11 MHz to 20.1 MHz)
+     - 6.17 MHz (4.2 MHz to 9.28 MHz)
+     - 11.4 MHz
+     - 14.5 MHz (10.2 MHz to 20.6 MHz)
 
 .. end of table code_cutoff
 
@@ -287,7 +287,7 @@ best figures (see "Unmet rows" below).
      - status
    * - ``cutoff_low``
      - <= 100 kHz
-     - 96.89 kHz
+     - 91.49 kHz
      - ff_cold
      - met
    * - ``cutoff_high``
@@ -297,77 +297,77 @@ best figures (see "Unmet rows" below).
      - met
    * - ``band_overlap``
      - >= 5 %
-     - 28.22 %
+     - 29.44 %
      - ff_cold
      - met
    * - ``coarse_step``
      - <= 8 %
-     - 4.87 %
-     - tt sample 15
+     - 5.221 %
+     - tt sample 23
      - met
    * - ``gain_top``
      - -0.5 to 0.5 dB
-     - 0.4018 dB
-     - ff_hot
+     - 0.3914 dB
+     - ff_cold
      - met
    * - ``gain_bottom``
      - -0.5 to 0.5 dB
-     - -0.421 dB
+     - -0.4211 dB
      - ss_hot
      - met
    * - ``butterworth``
      - <= 0.5 dB
-     - 0.3572 dB
+     - 0.31 dB
      - ff_cold
      - met
    * - ``channel_select``
      - >= 22 dB
-     - 24.95 dB
+     - 24.92 dB
      - tt
      - met
    * - ``hd3``
      - <= -40 dBc
-     - -41.74 dBc
+     - -41.87 dBc
      - ff_cold fine=0
      - met
    * - ``hd3_stretch``
      - <= -46 dBc
-     - -41.74 dBc
+     - -41.87 dBc
      - ff_cold fine=0
      - stretch, unmet
    * - ``noise``
      - <= 150 uV
-     - 231.4 uV
+     - 231.2 uV
      - tt
      - unmet, pending
    * - ``dynamic_range``
      - >= 50 dB
-     - 43.68 dB
+     - 43.69 dB
      - tt
      - stretch, unmet
    * - ``power``
      - <= 1.2 mW
-     - 1.136 mW
+     - 1.137 mW
      - tt
      - met
    * - ``fine_span``
      - >= 2
-     - 2.104
+     - 2.155
      - ff_cold
      - met
    * - ``cmfb_stability``
      - >= 45 deg
-     - 52.47 deg
+     - 48.36 deg
      - ff_cold
      - met
    * - ``startup``
      - <= 100 us
-     - 32.91 us
-     - ff_cold
+     - 24.98 us
+     - ss_cold
      - met
    * - ``model_agreement``
      - <= 3 %
-     - 0.7997 %
+     - 0.7925 %
      - tt
      - met
    * - ``logic_bench``
@@ -390,19 +390,24 @@ best figures (see "Unmet rows" below).
      - 0
      - tt
      - met
+   * - ``cutoff_low_unloaded``
+     - <= 100 kHz
+     - 96.5 kHz
+     - ff_cold
+     - met
    * - ``coarse_step_fine_edges``
      - <= 8 %
-     - 5.219 %
+     - 4.703 %
      - ff_hot
      - met
    * - ``coarse_step_fine_top``
      - <= 8 %
-     - 4.236 %
-     - ff_hot
+     - 3.953 %
+     - ss_cold
      - met
    * - ``fine_step_top``
      - <= 10 %
-     - 14.85 %
+     - 14.86 %
      - ss_hot
      - unmet, pending
    * - ``fine_monotonic_top``
@@ -417,42 +422,42 @@ best figures (see "Unmet rows" below).
      - unmet, pending
    * - ``trim_common_mode``
      - <= 20 mV
-     - 27.39 mV
-     - ff_cold sample 19
-     - unmet, pending
+     - 9.027 mV
+     - ff_cold sample 1
+     - met
    * - ``trim_margin``
      - >= 100 mV
-     - 332.6 mV
-     - ff_cold sample 19
+     - 458 mV
+     - ff_cold sample 3
      - met
    * - ``trim_margin_typical``
      - >= 100 mV
-     - 538.2 mV
-     - tt sample 19
+     - 542.3 mV
+     - tt sample 3
      - met
    * - ``gain_spread_top``
      - -0.5 to 0.5 dB
-     - 0.4935 dB
+     - 0.4596 dB
      - tt, 3sigma of 30 samples
      - met
    * - ``gain_spread_bottom``
      - -0.5 to 0.5 dB
-     - 0.9784 dB
+     - 0.9991 dB
      - tt, 3sigma of 30 samples
      - unmet, pending
    * - ``startup_supply_ends``
      - <= 100 us
-     - 34 us
+     - 32.82 us
      - ss_cold vdd=1.32
      - met
    * - ``cmfb_middle_codes``
      - >= 45 deg
-     - 51.93 deg
-     - ss_cold
+     - 48.36 deg
+     - ff_cold
      - met
    * - ``channel_select_with_logic``
      - >= 22 dB
-     - 24.94 dB
+     - 24.91 dB
      - tt
      - met
    * - ``logic_pins``
@@ -462,7 +467,7 @@ best figures (see "Unmet rows" below).
      - met
    * - ``model_ratio_step``
      - <= 8 %
-     - 3.528 %
+     - 3.473 %
      - tt
      - met
 
@@ -472,7 +477,7 @@ Noise
 ~~~~~
 
 The integrated differential output noise from 1 kHz to 2 fc at code 10, fine 15,
-tt is 231.4 uV rms (``noise`` bench, ``.noise`` on the extracted array), which misses
+tt is 231.2 uV rms (``noise`` bench, ``.noise`` on the extracted array), which misses
 the specification's 150 uV. The dynamic range for a 100 mVpp differential output is
 43.7 dB. The input pairs alone give about 115 uV, and the mirror chain more than
 twice their noise power. The plates' triode returns appear in ``.noise`` with the
@@ -502,13 +507,13 @@ sign-off run (transient on the extracted array, HD3 from the FFT):
      - -55.8 dBc at 100 mVpp
    * - ff_hot
      - -45.9 dBc at 100 mVpp
-     - -57.6 dBc at 100 mVpp
+     - -57.5 dBc at 100 mVpp
    * - ss_hot
      - -47.2 dBc at 100 mVpp
      - -58.3 dBc at 100 mVpp
    * - ff_cold
-     - -41.7 dBc at 100 mVpp
-     - -54.1 dBc at 100 mVpp
+     - -41.9 dBc at 100 mVpp
+     - -54.0 dBc at 100 mVpp
 
 .. end of table hd3
 
@@ -520,11 +525,12 @@ at ff_cold, where the PMOS beta is highest. The plot shows the same figures.
 Power, start-up and recovery
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-At 1.2 V, tt, code 10, fine 15 the filter draws 1.127 mW (``power`` bench,
+At 1.2 V, tt, code 10, fine 15 the filter draws 1.137 mW (``power`` bench,
 transient). After a supply ramp every output common mode stays within 20 mV of
-``vcm`` from at most 37.0 us on (``startup`` bench at every corner and at both
+``vcm`` from at most 32.8 us on (``startup`` bench at every corner and at both
 supply ends, code 0, fine 0 and code 10, fine 15). From outputs preset at a rail,
-the ``presets`` bench (``make presets``, extracted array) gave these recovery times
+the ``presets`` bench (``make presets``, extracted array, before the clamp on ``vcm``,
+which lowers ``vcm`` at 1.32 V and was not run since) gave these recovery times
 to within 20 mV of ``vcm``:
 
 =========  ==================  ==================  ===================
@@ -548,8 +554,8 @@ A tone at fc/4 and an equal blocker at 4 fc at the top code come out 24.9 dB apa
 in a transient of the whole circuit at tt (``main`` bench, extracted array). In the
 ``cosim`` bench the tuning register, co-simulated in Icarus through ``d_cosim``,
 leaves reset at coarse 5 and loads coarse 10, fine 8 while both tones run. The pins
-move from ``001000`` to ``000001`` within 4.6 ns of the load edge, the common mode
-stays within 12.6 mV of ``vcm``, the output envelope settles within 0.14 us, and the
+move from ``001000`` to ``000001`` within 4.7 ns of the load edge, the common mode
+stays within 11.6 mV of ``vcm``, the output envelope settles within 0.12 us, and the
 rejection over the last 8 periods is 24.9 dB (sign-off run, tt).
 
 Tuning logic
@@ -630,20 +636,20 @@ quarter to twice it. At tt, fine 8:
      - go (uS)
      - co (fF)
    * - 0
-     - 2.659
-     - 19.23
-     - 0.3128
-     - 249.5
+     - 2.642
+     - 18.9
+     - 0.3149
+     - 249.4
    * - 5
-     - 26.22
-     - 59.18
-     - 2.883
-     - 247.3
+     - 26.09
+     - 58.82
+     - 2.899
+     - 247.1
    * - 10
-     - 251.3
-     - 49.47
-     - 16.99
-     - 249.5
+     - 250.8
+     - 49.52
+     - 17.11
+     - 249.4
 
 Input capacitance of each side: 135 fF. Sense load of each common-mode loop on each side of its node: 19.4 fF. The input OTA's gm is 1.068 times the others' at code 10.
 
@@ -662,49 +668,49 @@ fine 8, and compares their cutoffs. The specification allows 3 %:
      - model
      - difference
    * - 0
-     - 98 kHz
-     - 98.4 kHz
-     - +0.37 %
+     - 111 kHz
+     - 111 kHz
+     - -0.06 %
    * - 1
-     - 155 kHz
-     - 156 kHz
-     - +0.37 %
+     - 177 kHz
+     - 177 kHz
+     - +0.03 %
    * - 2
-     - 246 kHz
-     - 247 kHz
-     - +0.32 %
+     - 278 kHz
+     - 278 kHz
+     - -0.03 %
    * - 3
-     - 388 kHz
-     - 389 kHz
-     - +0.31 %
+     - 441 kHz
+     - 441 kHz
+     - +0.02 %
    * - 4
-     - 616 kHz
-     - 618 kHz
-     - +0.32 %
+     - 697 kHz
+     - 697 kHz
+     - -0.00 %
    * - 5
-     - 968 kHz
-     - 971 kHz
-     - +0.33 %
+     - 1.1 MHz
+     - 1.1 MHz
+     - +0.03 %
    * - 6
-     - 1.55 MHz
-     - 1.55 MHz
-     - +0.28 %
+     - 1.74 MHz
+     - 1.74 MHz
+     - +0.08 %
    * - 7
-     - 2.45 MHz
-     - 2.45 MHz
-     - +0.27 %
+     - 2.72 MHz
+     - 2.73 MHz
+     - +0.13 %
    * - 8
-     - 3.99 MHz
-     - 4 MHz
-     - +0.26 %
+     - 4.39 MHz
+     - 4.39 MHz
+     - +0.13 %
    * - 9
-     - 6.55 MHz
-     - 6.57 MHz
-     - +0.34 %
+     - 6.96 MHz
+     - 6.98 MHz
+     - +0.21 %
    * - 10
-     - 11.2 MHz
-     - 11.3 MHz
-     - +0.96 %
+     - 11.4 MHz
+     - 11.5 MHz
+     - +0.79 %
 
 .. end of table model
 
@@ -762,11 +768,11 @@ analysis in the design notes, and stand on the pending list with their best figu
 The worst figures are in the results table above, from the sign-off run on the
 extracted array.
 
-* ``noise``: @NOISE@ uV against 150 uV at tt. Meeting it needs about 2.2 times the
+* ``noise``: 231.2 uV against 150 uV at tt. Meeting it needs about 2.2 times the
   capacitance and gm, which would take about 2.2 mW against the 1.2 mW limit. The
   locked row is marked out of reach, with its three attempts recorded under
   ``doc/records``.
-* ``gain_spread_bottom``: 0.98 dB at three sigma at code 0, where the outputs run in
+* ``gain_spread_bottom``: 1.00 dB at three sigma at code 0, where the outputs run in
   weak inversion.
 * ``fine_step_top`` (project): the first DAC step raises the top cutoff by 14.85 % at
   ss_hot against 10 %.
@@ -775,7 +781,7 @@ extracted array.
   capacitance, so the top codes are over-compensated at the slow corners.
 
 The stretch goals are not met and gate nothing: HD3 of -46 dBc is missed at fine 0
-(worst -41.7 dBc, ff_cold), and the dynamic range is 43.7 dB at tt against 50 dB.
+(worst -41.9 dBc, ff_cold), and the dynamic range is 43.7 dB at tt against 50 dB.
 
 Runs
 ----

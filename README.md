@@ -38,52 +38,55 @@ simulates its extracted netlist.
 
 The table gives each row's worst figure over the corners and samples that the row
 takes. The extracted column is CI's `signoff run signoff/neefil.toml` on a clean clone,
-2026-12-25, with the mirror array extracted from its layout (capacitance only)
+2026-12-26, with the mirror array extracted from its layout (capacitance only)
 and every other cell as its schematic. The schematic column is `signoff sim
 --schematic --samples 0 --corner tt` of the same benches on the same day, so it
-gives tt only, and the rows under mismatch were not run there. The margin is the extracted figure's distance from
+gives tt only, and the rows under mismatch were not run there. That run was started
+at the lowest priority beside CI, and its `ac` and `model` benches did not finish
+within their time-outs, so the rows that they feed read "not run" there. The margin is the extracted figure's distance from
 the limit, negative where it is missed. `doc/plots.py` writes the table from both
 runs.
 
 <!-- results table, written by doc/plots.py -->
 | Row | Worst, schematic | Worst, extracted array | Limit | Margin, in the limit's unit |
 | --- | --- | --- | --- | --- |
-| `cutoff_low` | 63.63 (tt) | 96.89 (ff_cold) | <= 100 kHz | +3.11 |
-| `cutoff_high` | 12.83 (tt) | 10.24 (ss_hot) | >= 10 MHz | +0.238 |
-| `band_overlap` | 34.11 (tt) | 28.22 (ff_cold) | >= 5 % | +23.2 |
-| `coarse_step` | not run (mismatch) | 4.87 (tt sample 15) | <= 8 % | +3.13 |
-| `gain_top` | 0.3519 (tt) | 0.4018 (ff_hot) | -0.5 to 0.5 dB | +0.0982 |
-| `gain_bottom` | 0.2789 (tt) | -0.421 (ss_hot) | -0.5 to 0.5 dB | +0.079 |
-| `butterworth` | 0.0127 (tt) | 0.3572 (ff_cold) | <= 0.5 dB | +0.143 |
-| `channel_select` | 18.64 (tt) | 24.95 (tt) | >= 22 dB | +2.95 |
-| `hd3` | -47.03 (tt fine=0) | -41.74 (ff_cold fine=0) | <= -40 dBc | +1.74 |
-| `hd3_stretch` | -47.03 (tt fine=0) | -41.74 (ff_cold fine=0) | <= -46 dBc | -4.26 |
-| `noise` | 217.3 (tt) | 231.4 (tt) | <= 150 uV | -81.4 |
-| `dynamic_range` | 44.23 (tt) | 43.68 (tt) | >= 50 dB | -6.32 |
-| `power` | 1.136 (tt) | 1.136 (tt) | <= 1.2 mW | +0.0642 |
-| `fine_span` | 2.256 (tt) | 2.104 (ff_cold) | >= 2 | +0.104 |
-| `cmfb_stability` | 58.3 (tt) | 52.47 (ff_cold) | >= 45 deg | +7.47 |
-| `startup` | 24.14 (tt) | 32.91 (ff_cold) | <= 100 us | +67.1 |
-| `model_agreement` | 0.09002 (tt) | 0.7997 (tt) | <= 3 % | +2.2 |
+| `cutoff_low` | not run | 91.49 (ff_cold) | <= 100 kHz | +8.51 |
+| `cutoff_high` | not run | 10.24 (ss_hot) | >= 10 MHz | +0.237 |
+| `band_overlap` | not run | 29.44 (ff_cold) | >= 5 % | +24.4 |
+| `coarse_step` | not run (mismatch) | 5.221 (tt sample 23) | <= 8 % | +2.78 |
+| `gain_top` | not run | 0.3914 (ff_cold) | -0.5 to 0.5 dB | +0.109 |
+| `gain_bottom` | not run | -0.4211 (ss_hot) | -0.5 to 0.5 dB | +0.0789 |
+| `butterworth` | not run | 0.31 (ff_cold) | <= 0.5 dB | +0.19 |
+| `channel_select` | 18.65 (tt) | 24.92 (tt) | >= 22 dB | +2.92 |
+| `hd3` | -47.03 (tt fine=0) | -41.87 (ff_cold fine=0) | <= -40 dBc | +1.87 |
+| `hd3_stretch` | -47.03 (tt fine=0) | -41.87 (ff_cold fine=0) | <= -46 dBc | -4.13 |
+| `noise` | 217.2 (tt) | 231.2 (tt) | <= 150 uV | -81.2 |
+| `dynamic_range` | 44.23 (tt) | 43.69 (tt) | >= 50 dB | -6.31 |
+| `power` | 1.137 (tt) | 1.137 (tt) | <= 1.2 mW | +0.0629 |
+| `fine_span` | 2.264 (tt) | 2.155 (ff_cold) | >= 2 | +0.155 |
+| `cmfb_stability` | 57.96 (tt) | 48.36 (ff_cold) | >= 45 deg | +3.36 |
+| `startup` | 23.69 (tt) | 24.98 (ss_cold) | <= 100 us | +75 |
+| `model_agreement` | not run | 0.7925 (tt) | <= 3 % | +2.21 |
 | `logic_bench` | logic, no schematic | 0 (tt) | <= 0 | +0 |
 | `logic_setup` | logic, no schematic | 9.647 (tt) | >= 0 ns | +9.65 |
 | `logic_hold` | logic, no schematic | 0.1388 (tt) | >= 0 ns | +0.139 |
 | `logic_route` | logic, no schematic | 0 (tt) | <= 0 | +0 |
-| `coarse_step_fine_edges` | 6.086 (tt) | 5.219 (ff_hot) | <= 8 % | +2.78 |
-| `coarse_step_fine_top` | 3.596 (tt) | 4.236 (ff_hot) | <= 8 % | +3.76 |
-| `fine_step_top` | 14.28 (tt) | 14.85 (ss_hot) | <= 10 % | -4.85 |
-| `fine_monotonic_top` | 2.848 (tt) | 2.249 (ss_cold) | >= 0 % | +2.25 |
-| `rejection_every_code` | 16.48 (tt) | 19.97 (ss_cold) | >= 22 dB | -2.03 |
-| `trim_common_mode` | not run (mismatch) | 27.39 (ff_cold sample 19) | <= 20 mV | -7.39 |
-| `trim_margin` | not run (mismatch) | 332.6 (ff_cold sample 19) | >= 100 mV | +233 |
-| `trim_margin_typical` | not run (mismatch) | 538.2 (tt sample 19) | >= 100 mV | +438 |
-| `gain_spread_top` | not run (mismatch) | 0.4935 (tt, 3sigma of 30 samples) | -0.5 to 0.5 dB | +0.00646 |
-| `gain_spread_bottom` | not run (mismatch) | 0.9784 (tt, 3sigma of 30 samples) | -0.5 to 0.5 dB | -0.478 |
-| `startup_supply_ends` | 27.46 (tt vdd=1.32) | 34 (ss_cold vdd=1.32) | <= 100 us | +66 |
-| `cmfb_middle_codes` | 54.65 (tt) | 51.93 (ss_cold) | >= 45 deg | +6.93 |
-| `channel_select_with_logic` | 18.64 (tt) | 24.94 (tt) | >= 22 dB | +2.94 |
+| `cutoff_low_unloaded` | not run | 96.5 (ff_cold) | <= 100 kHz | +3.5 |
+| `coarse_step_fine_edges` | not run | 4.703 (ff_hot) | <= 8 % | +3.3 |
+| `coarse_step_fine_top` | not run | 3.953 (ss_cold) | <= 8 % | +4.05 |
+| `fine_step_top` | not run | 14.86 (ss_hot) | <= 10 % | -4.86 |
+| `fine_monotonic_top` | not run | 2.249 (ss_cold) | >= 0 % | +2.25 |
+| `rejection_every_code` | not run | 19.97 (ss_cold) | >= 22 dB | -2.03 |
+| `trim_common_mode` | not run (mismatch) | 9.027 (ff_cold sample 1) | <= 20 mV | +11 |
+| `trim_margin` | not run (mismatch) | 458 (ff_cold sample 3) | >= 100 mV | +358 |
+| `trim_margin_typical` | not run (mismatch) | 542.3 (tt sample 3) | >= 100 mV | +442 |
+| `gain_spread_top` | not run (mismatch) | 0.4596 (tt, 3sigma of 30 samples) | -0.5 to 0.5 dB | +0.0404 |
+| `gain_spread_bottom` | not run (mismatch) | 0.9991 (tt, 3sigma of 30 samples) | -0.5 to 0.5 dB | -0.499 |
+| `startup_supply_ends` | 24.51 (tt vdd=1.32) | 32.82 (ss_cold vdd=1.32) | <= 100 us | +67.2 |
+| `cmfb_middle_codes` | 54.63 (tt) | 48.36 (ff_cold) | >= 45 deg | +3.36 |
+| `channel_select_with_logic` | 18.64 (tt) | 24.91 (tt) | >= 22 dB | +2.91 |
 | `logic_pins` | 0 (tt) | 0 (tt) | <= 0 | +0 |
-| `model_ratio_step` | 3.527 (tt) | 3.528 (tt) | <= 8 % | +4.47 |
+| `model_ratio_step` | not run | 3.473 (tt) | <= 8 % | +4.53 |
 <!-- end of results table -->
 
 Rows with a negative margin stand on the pending list (`signoff/pending`) with
@@ -106,14 +109,14 @@ ends in `SIGNOFF PASS` in the CI run: zero DRC errors, an LVS match, the array's
 within 5.65 % under 30 mismatch samples (extracted), and its planted layout fault caught.
 
 In the same CI run, the Verilog-A model agrees with the transistors (extracted
-array) within 0.80 % at every coarse code at fine 8, tt (`model` bench). The tuning
+array) within 0.79 % at every coarse code at fine 8, tt (`model` bench). The tuning
 register passes its logic bench and reset test, and the flow leaves it routed with
 no violation, with 9.65 ns of setup slack at the slow corner and 0.139 ns of hold
 slack at the fast corner under a 5 % derate (`logic` and `flow` benches). In the
 `cosim` transient on the extracted array, the register, co-simulated in Icarus,
 loads the top code while the filter runs, and the channel select stays at 24.9 dB.
 
-The stretch goals are not met, and gate nothing: HD3 reaches -41.7 dBc at ff_cold,
+The stretch goals are not met, and gate nothing: HD3 reaches -41.9 dBc at ff_cold,
 fine 0 against -46 dBc, and the dynamic range is 43.7 dB at tt against 50 dB
 (extracted array, the same CI run).
 
