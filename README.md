@@ -212,13 +212,14 @@ recorded under `doc/records`), the code-0 gain spread and the project's fine-ste
 rejection rows stand on the pending list with their reasons, best figures and
 recorded attempts.
 
-In a fresh clone with an empty `HOME` and `CI=true`, the whole of `.ci/run` on the
-sources of these results took 83 min 10 s on 8 cores. The filter's rows took 3165 s
-and its three planted faults 1749 s, and the mirror array's configuration under a
-minute. It ended in `SIGNOFF PASS` for the mirror array and `SIGNOFF OPEN` for the
-filter, with 29 of 34 items passed, every failure on the pending list, and every
-planted fault caught. The run is slower than before because the operating points of
-the low codes at ss_cold now fall back to a 200 us transient (design notes).
+In a fresh clone with an empty `HOME` and `CI=true`, `.ci/run` on the sources of
+these results (2026-12-26) took 117 min 30 s on 8 cores and ended with exit code 0.
+The filter's rows took 4458 s and its three planted faults, all caught, 2488 s, held by the
+`ac` bench at ss_cold, whose operating points for codes 0 to 8 fall back to a
+200 us transient (design notes). The `ac` and `cmfb` benches have an hour a run for
+that reason. The mirror array's configuration ended in `SIGNOFF PASS`, and the
+filter's rows in `SIGNOFF OPEN` with 31 of 35 items passed and every failure on the
+pending list.
 
 A `steps` mismatch sample takes about 40 s of CPU, twice the plan's ceiling of
 20 s, because most operating points need gmin stepping (see the design notes).
